@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 4096.0
-CELLS = ["abc_bias", "abc_input", "abc_dac", "abc_filter", "abc_envelope", "abc_comparator"]
+CELLS = ["abc_bias", "abc_input", "abc_dac", "abc_filter_core", "abc_filter_output", "abc_envelope", "abc_comparator"]
 PINS = "vdd vss mic iref ienv code0 code1 code2 code3 code4 code5 half tone strobe cal_en hold cmp"
 
 
@@ -21,7 +21,8 @@ def includes():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this bench through signoff")
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/abc_channel.spice"}"']
+    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/abc_filter.spice"}"',
+            f'.include "{ROOT / "spice/abc_channel.spice"}"']
 
 
 def surroundings(vdd_source="{vdd}", mic_source="dc 0 ac 1"):
@@ -115,7 +116,7 @@ def nearest_code(prefix):
     return best, response(best)
 
 
-BAND_A_CURRENT = "@m.xchan.xfilter.x1.xmxa.msky130_fd_pr__pfet_01v8[id]"
+BAND_A_CURRENT = "@m.xchan.xfilter.xoutput.xmxa.msky130_fd_pr__pfet_01v8[id]"
 
 
 def tone_run(name, code, frequency, pieces, stop, step="0.5u", save=(BAND_A_CURRENT,)):

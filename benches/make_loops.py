@@ -18,7 +18,8 @@ HEAD = """loops: tian probes in the local feedback loops (written by benches/mak
 .include ../spice/abc_bias.spice
 .include ../spice/abc_input.spice
 .include ../spice/abc_dac.spice
-.include ../spice/abc_filter.spice
+.include ../spice/abc_filter_core.spice
+.include ../spice/abc_filter_output.spice
 .include ../spice/abc_envelope.spice
 .include ../spice/abc_comparator.spice
 
@@ -42,7 +43,8 @@ BODY = """
 xbias vdd 0 iref ib_input ib_dac ib_filter ib_envelope abc_bias
 xinput vdd 0 mic vin ib_input tone cal_en abc_input
 xdac vdd 0 ib_dac code0 code1 code2 code3 code4 code5 half idac abc_dac
-xfilter vdd 0 vin idac ib_filter band_a band_b d1 g1 d2 g2 abc_filter_core
+xfilter vdd 0 vin idac ib_filter v2 d1 g1 d2 g2 abc_filter_core
+xoutput vdd 0 v2 band_a band_b abc_filter_output
 xenvelope vdd 0 band_a ib_envelope hold mean ienv loop_out loop_in peak follow abc_envelope_core
 xcomparator vdd 0 band_b mean strobe cal_en cmp abc_comparator
 """

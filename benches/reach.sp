@@ -3,6 +3,8 @@ reach: uncalibrated fc at dac codes 2 and 61
 .include ../spice/abc_bias.spice
 .include ../spice/abc_input.spice
 .include ../spice/abc_dac.spice
+.include ../spice/abc_filter_core.spice
+.include ../spice/abc_filter_output.spice
 .include ../spice/abc_filter.spice
 .include ../spice/abc_envelope.spice
 .include ../spice/abc_comparator.spice
