@@ -2,8 +2,12 @@ COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/abc_calibration_cosim.so
 COSIM_SOURCES := rtl/abc_calibration_cosim.sv rtl/abc_calibration.sv
 CONFIG := signoff/channel.toml
+CLOSURE := closure/channel.toml
+MISMATCH_CORNERS := slow_cold fast_hot
+CROSSING_CORNERS := fast_hot_low_supply slow_cold_high_supply slow_hot_high_mim fast_cold_low_mim
+CROSSING_BENCHES := reach loops
 
-.PHONY: all cosim test check channel signoff sound-case clean
+.PHONY: all cosim test check channel signoff sound-case calibrate-mismatch crossings clean
 
 all: cosim
 
@@ -32,6 +36,21 @@ sound-case:
 	mkdir -p build
 	iverilog -g2012 -o build/sound_case.vvp tests/cases/sound_during_calibration/tb_channel.sv rtl/abc_calibration.sv
 	vvp -n build/sound_case.vvp +target=23.3 +sound=0.25 +df_start=43 +df_count=1 +phases=8
+
+# corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about an hour on 8 cores
+calibrate-mismatch: cosim
+	mkdir -p build/closure
+	for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim $(CLOSURE) calibrate --corner $$corner --out build/closure/calibrate_$$corner | tee build/closure/calibrate_$$corner.log; \
+	  python3 benches/summarise.py build/closure/calibrate_$$corner/spec/calibrate $$corner --limit 5 | tee build/closure/calibrate_$$corner.md; \
+	done
+
+# corner closure, outside CI: each block's shortest bench once at every crossing of the ranges
+crossings: cosim
+	mkdir -p build/closure
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CLOSURE) $$bench --corner $$corner --samples 0 --out build/closure/$${bench}_$$corner | tee build/closure/$${bench}_$$corner.log; \
+	done; done
 
 # everything from source, the tests, then every configuration in signoff/ and what stays open
 check: cosim test sound-case

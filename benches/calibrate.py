@@ -10,21 +10,32 @@ import measure
 
 LIBRARY = channel.ROOT / "build/cosim/abc_calibration_cosim.so"
 OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold"
-STOP_MS = 35.0
 RELEASE_MS = 0.5
-POWER_WINDOW_MS = (34.0, 35.0)
+AFTER_DONE_MS = 10.0
+POWER_WINDOW_MS = 1.0
+
+# room for two repeats of the pass pair; the run stops AFTER_DONE_MS after DONE
+STOP_MS = float(os.environ.get("CALIBRATE_STOP_MS", "100"))
+
+
+def cells():
+    """Every standard cell around the channel, in the one order that both decks use."""
+    lines = [
+        "xclk_drv clk_src 0 0 vmcu vmcu clk_pin sky130_fd_sc_hd__buf_2",
+        "xrst_drv rst_src 0 0 vmcu vmcu rst_pin sky130_fd_sc_hd__buf_2",
+        "xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1",
+    ]
+    lines += [f"x{name}_buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in OUTPUTS.split()]
+    return lines
 
 
 def logic():
-    """The fsm in d_cosim: inputs through bridges, outputs through the macro's own buffers."""
-    lines = [
+    """The fsm in d_cosim: inputs through bridges, outputs to the macro's own buffers."""
+    return [
         ".param tclk={1/32768}",
         "vmcu vmcu 0 {vdd}",
         "vclk_src clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})",
         f"vrst_src rst_src 0 pwl(0 0 {RELEASE_MS}m 0 {RELEASE_MS + 0.001}m {{vdd}})",
-        "xclk_drv clk_src 0 0 vmcu vmcu clk_pin sky130_fd_sc_hd__buf_2",
-        "xrst_drv rst_src 0 0 vmcu vmcu rst_pin sky130_fd_sc_hd__buf_2",
-        "xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1",
         "ain [clk_pin rst_pin cmp_out] [clk rst_n cmp_d] to_logic",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n",
         f"acal [clk rst_n cmp_d] [{OUTPUTS.replace(' ', '_d ')}_d] abc_cal",
@@ -32,39 +43,46 @@ def logic():
         f"aout [{OUTPUTS.replace(' ', '_d ')}_d] [{OUTPUTS.replace(' ', '_in ')}_in] to_analog",
         ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n",
     ]
-    lines += [f"x{name}_buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in OUTPUTS.split()]
+
+
+def setting(levels):
+    """The logic's outputs held at the levels found, with its clock stopped, in place of d_cosim."""
+    lines = ["vmcu vmcu 0 {vdd}", "vclk_src clk_src 0 0", "vrst_src rst_src 0 {vdd}"]
+    lines += [f"v{name}_in {name}_in 0 {{{int(levels[name])}*vdd}}" for name in OUTPUTS.split()]
     return lines
 
 
 def transient(vdd):
-    ramp = "pwl(0 0 200u {vdd})"
     half = f"{vdd / 2:.6g}"
-    window = POWER_WINDOW_MS
-    return channel.includes() + channel.surroundings(ramp) + logic() + channel.channel_instance() + [
+    return channel.includes() + channel.surroundings("pwl(0 0 200u {vdd})") + logic() + cells() + \
+        channel.channel_instance() + [
         ".option klu",  # the long transient only; klu breaks .noise
         ".control",
         "save v(done) v(ienv) i(vdd) " + " ".join(f"v({name})" for name in OUTPUTS.split()),
+        # halt when done rises, then run on for AFTER_DONE_MS
+        f"stop when v(done) > {half}",
         f"tran 2u {STOP_MS}m uic",
+        "delete all",
+        f"if v(done)[length(time) - 1] > {half}",
+        "  let t_end = time[length(time) - 1] + " + f"{AFTER_DONE_MS}m",
+        "  stop when time > $&t_end",
+        "  resume",
+        "end",
         f"meas tran t_done when v(done)={half} rise=1",
-        f"meas tran idd avg i(vdd) from={window[0]}m to={window[1]}m",
-        "let t_ienv = t_done + 1e-4",
-        "meas tran ienv_done find v(ienv) at=$&t_ienv",
-        *(f"meas tran {name}_end find v({name}) at={STOP_MS - 0.1}m" for name in OUTPUTS.split()),
+        "let t_end = time[length(time) - 1]",
+        f"let t_power = t_end - {POWER_WINDOW_MS}m",
+        "meas tran idd avg i(vdd) from=$&t_power to=$&t_end",
+        "meas tran ienv_peak max v(ienv) from=$&t_done to=$&t_end",
+        "print t_end",
+        *(f"meas tran {name}_end find v({name}) at=$&t_end" for name in OUTPUTS.split()),
         "rusage totiter traniter trantime",
         ".endc",
     ]
 
 
-def ac(code, half):
-    return channel.includes() + channel.surroundings() + channel.fixed_controls(code, half) + channel.channel_instance() + [
-        ".control",
-        "op",
-        "ac dec 40 100 100k",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata calibrate_ac.txt v(xchan.band_a)",
-        ".endc",
-    ]
+def ac(levels):
+    return channel.includes() + channel.surroundings() + setting(levels) + cells() + channel.channel_instance() + \
+        channel.band_probe() + [".control", *channel.band_sweeps("calibrate_ac"), ".endc"]
 
 
 def main():
@@ -75,29 +93,29 @@ def main():
     link.symlink_to(LIBRARY)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    text = channel.run("calibrate_tran.sp", transient(vdd), minutes=25)
+    text = channel.run("calibrate_tran.sp", transient(vdd), minutes=40)
     levels = {name: channel.value(text, f"{name}_end") > vdd / 2 for name in OUTPUTS.split()}
-    code = sum(levels[f"code{bit}"] << bit for bit in range(6))
-    half = int(levels["half"])
-    done = int(levels["done"])
-    if not done:
-        raise SystemExit("done never rose within the transient")
+    if not levels["done"]:
+        raise SystemExit(f"done never rose within {STOP_MS} ms")
     t_done_ms = channel.value(text, "t_done") * 1e3
+    after_ms = (channel.value(text, "t_end") * 1e3) - t_done_ms
+    if after_ms < AFTER_DONE_MS * 0.99:
+        raise SystemExit(f"the run ended {after_ms:.2f} ms after done, short of {AFTER_DONE_MS} ms")
+    code = sum(levels[f"code{bit}"] << bit for bit in range(6))
     power_uw = -channel.value(text, "idd") * vdd * 1e6
-    ienv_done_na = channel.value(text, "ienv_done") / 10e6 * 1e9
+    ienv_peak_na = channel.value(text, "ienv_peak") / channel.IENV_LOAD_OHM * 1e9
 
-    channel.run("calibrate_ac.sp", ac(code, half))
-    data = measure.read_wrdata(channel.folder() / "calibrate_ac.txt")
-    fc, _ = measure.fc_and_q(data["frequency"], data["v(xchan.band_a)"])
+    # the same cells in the same order, so that a mismatch sample is the same chip here
+    channel.run("calibrate_ac.sp", ac(levels))
+    fc, _ = measure.fc_and_q(*channel.band_current("calibrate_ac"))
 
     print(f"fc_err_pct = {100 * (fc - channel.TARGET_HZ) / channel.TARGET_HZ:.4f}")
     print(f"fc_hz = {fc:.2f}")
     print(f"power_uw = {power_uw:.5f}")
     print(f"code = {code}")
-    print(f"half = {half}")
-    print(f"done = {done}")
+    print(f"half = {int(levels['half'])}")
     print(f"t_done_ms = {t_done_ms:.4f}")
-    print(f"ienv_done_na = {ienv_done_na:.5f}")
+    print(f"ienv_after_done_na = {ienv_peak_na:.5f}")
 
 
 if __name__ == "__main__":

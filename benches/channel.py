@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 4096.0
+IENV_LOAD_OHM = 10e6
 CELLS = ["abc_bias", "abc_input", "abc_dac", "abc_filter_core", "abc_filter_output", "abc_envelope", "abc_comparator"]
 PINS = "vdd vss mic iref ienv code0 code1 code2 code3 code4 code5 half tone strobe cal_en hold cmp"
 
@@ -35,7 +36,7 @@ def surroundings(vdd_source="{vdd}", mic_source="dc 0 ac 1"):
         "cmic mic 0 2p",
         "cpin mic 0 0.5p",
         "cienv ienv 0 2p",
-        "rienv ienv 0 10meg",
+        f"rienv ienv 0 {IENV_LOAD_OHM:g}",
     ]
 
 
@@ -81,21 +82,42 @@ def value(text, name):
     return float(found[-1])
 
 
-def ac_response(name, code, half=0, extra=()):
-    """fc and Q of the channel at one dac setting, MIC current to band_a current."""
-    import measure
-    lines = includes() + surroundings() + fixed_controls(code, half) + channel_instance() + list(extra) + [
-        ".control",
+def band_probe():
+    """A test source at band_a, silent until the impedance sweep."""
+    return ["iband 0 xchan.band_a dc 0 ac 0"]
+
+
+def band_sweeps(name):
+    """Control lines: band_a's voltage from MIC, then band_a's own impedance, on one sweep."""
+    return [
         "op",
         "ac dec 40 100 100k",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {name}.txt v(xchan.band_a)",
-        ".endc",
+        f"wrdata {name}_v.txt v(xchan.band_a)",
+        "alter imic acmag=0",
+        "alter iband acmag=1",
+        "ac dec 40 100 100k",
+        f"wrdata {name}_z.txt v(xchan.band_a)",
     ]
-    run(f"{name}.sp", lines)
-    data = measure.read_wrdata(folder() / f"{name}.txt")
-    return measure.fc_and_q(data["frequency"], data["v(xchan.band_a)"])
+
+
+def band_current(name):
+    """Frequencies and the band current per MIC current, from the files of band_sweeps."""
+    import measure
+    voltage = measure.read_wrdata(folder() / f"{name}_v.txt")
+    impedance = measure.read_wrdata(folder() / f"{name}_z.txt")
+    current = measure.node_current(voltage["frequency"], voltage["v(xchan.band_a)"],
+                                   impedance["frequency"], impedance["v(xchan.band_a)"])
+    return voltage["frequency"], current
+
+
+def ac_response(name, code, half=0, extra=()):
+    """fc and Q of the channel at one dac setting, MIC current to band current."""
+    import measure
+    lines = includes() + surroundings() + fixed_controls(code, half) + channel_instance() + band_probe() + list(extra)
+    run(f"{name}.sp", lines + [".control", *band_sweeps(name), ".endc"])
+    return measure.fc_and_q(*band_current(name))
 
 
 def nearest_code(prefix):

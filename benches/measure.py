@@ -156,6 +156,21 @@ def current_density(freq, voltage_density, impedance_freq, impedance):
     return np.asarray(voltage_density, dtype=float) / interpolated
 
 
+def node_current(freq, voltage, impedance_freq, impedance):
+    """Current into a node from its voltage and its own impedance, both from .ac on one sweep."""
+    freq = np.asarray(freq, dtype=float)
+    impedance_freq = np.asarray(impedance_freq, dtype=float)
+    voltage = np.asarray(voltage, dtype=complex)
+    impedance = np.asarray(impedance, dtype=complex)
+    if len(freq) != len(voltage) or len(impedance_freq) != len(impedance):
+        raise ValueError("each sweep needs one value per frequency")
+    if len(freq) != len(impedance_freq) or not np.allclose(freq, impedance_freq, rtol=1e-8):
+        raise ValueError("the voltage and impedance sweeps must share their frequencies")
+    if not (np.abs(impedance) > 0).all():
+        raise ValueError("the node impedance must not vanish")
+    return voltage / impedance
+
+
 def dr_db(signal_rms, noise_rms):
     if signal_rms <= 0.0 or noise_rms <= 0.0:
         raise ValueError(f"rms values must be positive: {signal_rms}, {noise_rms}")

@@ -18,6 +18,8 @@ cmic mic 0 2p
 cpin mic 0 0.5p
 cienv ienv 0 2p
 rienv ienv 0 10meg
+* test source for band_a's own impedance
+iband 0 xchan.band_a dc 0 ac 0
 
 * code 2, then 61
 .param c0=0 c1=1 c2=0 c3=0 c4=0 c5=0
@@ -43,21 +45,32 @@ xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1
 xchan vdd 0 mic iref ienv code0 code1 code2 code3 code4 code5 half tone strobe cal_en hold cmp abc_channel
 
 .control
+* band current: band_a's voltage from MIC over band_a's own impedance
 op
 ac dec 40 100 100k
-let phase = 180 * cph(v(xchan.band_a)) / pi
-let shift = phase - phase[0]
+alter imic acmag=0
+alter iband acmag=1
+ac dec 40 100 100k
+let h = ac1.v(xchan.band_a) / ac2.v(xchan.band_a)
+let phase = 180 * cph(h) / pi
+let shift = phase - 180 * floor(phase[0] / 180 + 0.5)
 meas ac fc_code2_hz when shift=-90
 alterparam c0=1
+alterparam c1=0
 alterparam c2=1
 alterparam c3=1
 alterparam c4=1
 alterparam c5=1
 reset
-op
+alter imic acmag=1
+alter iband acmag=0
 ac dec 40 100 100k
-let phase = 180 * cph(v(xchan.band_a)) / pi
-let shift = phase - phase[0]
+alter imic acmag=0
+alter iband acmag=1
+ac dec 40 100 100k
+let h = ac3.v(xchan.band_a) / ac4.v(xchan.band_a)
+let phase = 180 * cph(h) / pi
+let shift = phase - 180 * floor(phase[0] / 180 + 0.5)
 meas ac fc_code61_hz when shift=-90
 .endc
 .end

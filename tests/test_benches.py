@@ -59,3 +59,40 @@ def test_margins_need_probe_files(tmp_path):
     shutil.copy(CASES / "tian_v.txt", tmp_path / "loops_mean_p1_v.txt")
     with pytest.raises(FileNotFoundError):
         loops.margins(tmp_path)
+
+
+# one chip per mismatch sample
+
+def instances(lines):
+    """Subcircuit instances, kit cells and the channel, in deck order: the draws of a mismatch sample."""
+    return [(line.split()[0], line.split()[-1]) for line in lines if line[:1].lower() == "x"]
+
+
+def test_calibrate_decks_list_the_same_instances_in_the_same_order(monkeypatch):
+    import calibrate
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    levels = {name: name in ("code4", "code2", "half", "done") for name in calibrate.OUTPUTS.split()}
+    transient = instances(calibrate.transient(1.8))
+    ac = instances(calibrate.ac(levels))
+    assert transient == ac
+    assert transient[-1] == ("xchan", "abc_channel")
+    assert len(transient) == 3 + len(calibrate.OUTPUTS.split()) + 1
+
+
+def test_instances_sees_a_cell_moved_behind_the_channel():
+    deck = ["xa in 0 0 vdd vdd a sky130_fd_sc_hd__buf_2", "xchan vdd 0 abc_channel", "vdd vdd 0 1.8"]
+    moved = [deck[1], deck[0], deck[2]]
+    assert instances(deck) != instances(moved)
+    assert instances(deck) == [("xa", "sky130_fd_sc_hd__buf_2"), ("xchan", "abc_channel")]
+
+
+def test_calibrate_holds_the_setting_found():
+    import calibrate
+    levels = {name: name in ("code5", "code0", "half") for name in calibrate.OUTPUTS.split()}
+    lines = calibrate.setting(levels)
+    assert "vcode5_in code5_in 0 {1*vdd}" in lines
+    assert "vcode0_in code0_in 0 {1*vdd}" in lines
+    assert "vcode1_in code1_in 0 {0*vdd}" in lines
+    assert "vhalf_in half_in 0 {1*vdd}" in lines
+    assert "vtone_in tone_in 0 {0*vdd}" in lines

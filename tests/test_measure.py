@@ -244,3 +244,27 @@ def test_current_density_needs_covering_impedance():
         measure.current_density([50, 1e3], [1e-6, 1e-6], [100, 1e4], [1e6, 1e6])
     with pytest.raises(ValueError):
         measure.current_density([100, 1e3], [1e-6, 1e-6], [100, 1e4], [1e6, 0])
+
+
+def test_node_current_recovers_the_source_through_a_parallel_rc():
+    # a band current into 1 MOhm || 1 pF: the node voltage gains the pole at 159 kHz, the current does not
+    freq, h = lowpass(4096, 4.0)
+    impedance = 1e6 / (1 + 2j * np.pi * freq * 1e6 * 1e-12)
+    current = measure.node_current(freq, h * impedance, freq, impedance)
+    assert np.allclose(current, h, rtol=1e-12)
+    fc, q = measure.fc_and_q(freq, current)
+    assert fc == pytest.approx(4096, rel=0.002)
+    assert q == pytest.approx(4.0, rel=0.01)
+    # the node pole adds 1.5 degrees at fc, which at a phase slope of 2q per e-fold is 0.33 % of fc
+    fc_voltage, _ = measure.fc_and_q(freq, h * impedance)
+    assert 0.996 < fc_voltage / fc < 0.998
+
+
+def test_node_current_refuses_other_sweeps_and_a_zero_impedance():
+    freq = np.logspace(2, 4, 5)
+    with pytest.raises(ValueError):
+        measure.node_current(freq, np.ones(5), freq * 1.01, np.ones(5))
+    with pytest.raises(ValueError):
+        measure.node_current(freq, np.ones(5), freq[:4], np.ones(4))
+    with pytest.raises(ValueError):
+        measure.node_current(freq, np.ones(5), freq, np.array([1, 1, 0, 1, 1]))

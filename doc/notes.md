@@ -91,3 +91,20 @@ and the discharge are counts of one 0.125 nA NMOS unit, the pair's drains and th
 are cascoded alike, and the charge and output mirrors are cascoded on both sides. The same .op now gives mean
 minus band_b of +0.15 mV at tt, -0.04 mV at slow_cold and +0.31 mV at fast_hot, under 1 % of
 the mean, and ``calibrate`` converged at all three corners in the sign-off run of this version.
+
+## Reach measuring code 63 instead of 61
+
+benches/reach.sp set code 2 as bit 1 alone, then raised bits 0, 2, 3, 4 and 5 for code 61 but never
+cleared bit 1, so its second figure was fc at code 63. Over the reference's units that is 95/93 of
+fc(61), 2.2 % high. The .ac of the channel at code 61 through the ac bench's own code path, at tt
+on the schematic (scratch run in a copy of that bench's folder), gave 6662.6 Hz from the band
+current where reach printed 6796.5 Hz. The deck now clears bit 1 and prints 6663 Hz at tt, so
+every earlier fc_code61_hz, the reach_high_hot margin among them, was 2.2 % optimistic.
+
+## fc and Q read from the band node's voltage
+
+fc and Q were read from the voltage of band_a, the envelope's input diode, whose own pole adds
+phase, so fc read 0.4 % low at code 23 and 0.6 % low at code 61 (review finding A5). ac, reach and
+calibrate now take the band current as band_a's voltage over band_a's own impedance, both from
+.ac on one sweep. The ac bench at tt on the schematic then gave fc = 4073.1 Hz and Q = 3.881 at
+code 23, as the held-out run of the review had found from the current.
