@@ -7,7 +7,7 @@ MISMATCH_CORNERS := slow_cold fast_hot
 CROSSING_CORNERS := fast_hot_low_supply slow_cold_high_supply slow_hot_high_mim fast_cold_low_mim
 CROSSING_BENCHES := reach loops
 
-.PHONY: all cosim test check channel signoff sound-case calibrate-mismatch crossings clean
+.PHONY: all cosim layout test check channel signoff sound-case calibrate-mismatch crossings clean
 
 all: cosim
 
@@ -20,11 +20,15 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module abc_calibration_cosim $(addprefix ../../,$(COSIM_SOURCES))
 	mv $(COSIM_DIR)/.so $@
 
+# the drawn filter core, about a second; always rebuilt, so a patched script takes effect
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/abc_filter_core.tcl
+
 test:
 	python3 -m pytest -q tests
 
 # the whole channel at the typical corner, every bench once
-channel: cosim
+channel: cosim layout
 	signoff sim $(CONFIG) calibrate ac reach dr envelope loops --corner tt --samples 0
 
 signoff: cosim
@@ -53,7 +57,7 @@ crossings: cosim
 	done; done
 
 # everything from source, the tests, then every configuration in signoff/ and what stays open
-check: cosim test sound-case
+check: cosim layout test sound-case
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 	@echo "signoff/pending:"
 	@cat signoff/pending

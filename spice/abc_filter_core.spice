@@ -8,7 +8,6 @@ xmin vin vin vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=2 ad=0.75 as=0.75 pd=5.8 ps=5.8
 * the pre-bias enters like three times the input, so its 5 na diode is filtered well below fc
 xcb ibias vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-cwin vin vss 20f
 
 * time-constant legs against damping, 10:3 units of 20 um2; the core's own parasitic
 * phase takes about 0.05 off 1/q, so the damping is 0.30 of itau rather than 0.25
@@ -36,8 +35,6 @@ xcc1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xmp1d n1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp1o v1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc1 v1 vss abc_filter_cstate
-cwp1 p1 vss 30f
-cwn1 n1 vss 15f
 
 * second integrator: tau c dv2/dt = itau (y1 - y2/q - ib) / y2
 xm11 d2 v2 p2 vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
@@ -50,8 +47,6 @@ xcc2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xmp2d n2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2o v2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc2 v2 vss abc_filter_cstate
-cwp2 p2 vss 30f
-cwn2 n2 vss 15f
 .ends abc_filter_core
 
 * 30 pf as four mim units
