@@ -1,7 +1,10 @@
 """Dynamic range: band current at fc at 3% THD over the quiet output noise from .noise."""
 
+import math
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
@@ -33,10 +36,47 @@ def noise(code):
     return measure.integrated_noise(spectrum["frequency"], density)
 
 
+def pole_frequency(freq, impedance):
+    """Frequency at which a node impedance has turned by 45 degrees from its DC phase."""
+    freq = np.asarray(freq, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if len(freq) < 3 or len(freq) != len(impedance):
+        raise ValueError("too few or unequal ac points")
+    phase = np.degrees(np.unwrap(np.angle(impedance)))
+    # a real impedance has a DC phase of 0 or 180 degrees; snap to it, as fc_and_q does
+    phase -= 180.0 * round(phase[0] / 180.0)
+    below = np.nonzero(phase <= -45.0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError(f"the impedance never turns by 45 degrees (at most {-phase.min():.1f})")
+    k = below[0]
+    fraction = (-45.0 - phase[k - 1]) / (phase[k] - phase[k - 1])
+    return math.exp(math.log(freq[k - 1]) + fraction * math.log(freq[k] / freq[k - 1]))
+
+
+def mic_pole(code, amplitude):
+    """Pole of the MIC node with the diode at the trough of the tone: the tone's peak sourced into MIC."""
+    lines = channel.includes() + channel.surroundings(mic_source=f"dc {amplitude:.6g} ac 1") + \
+        channel.fixed_controls(code) + channel.channel_instance() + [
+            ".control",
+            "op",
+            "print @m.xchan.xinput.xmpd.msky130_fd_pr__pfet_01v8[id]",
+            "ac dec 40 1k 100meg",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata dr_mic.txt v(mic)",
+            ".endc",
+        ]
+    text = channel.run("dr_mic.sp", lines)
+    trough = channel.value(text, "@m.xchan.xinput.xmpd.msky130_fd_pr__pfet_01v8[id]")
+    data = measure.read_wrdata(channel.folder() / "dr_mic.txt")
+    return pole_frequency(data["frequency"], data["v(mic)"]), abs(trough)
+
+
 def main():
     code, (fc, _) = channel.nearest_code("dr")
     amplitude, distortion = channel.thd_amplitude("dr", code, fc)
     noise_rms = noise(code)
+    pole, trough = mic_pole(code, amplitude)
     print(f"dr_db = {measure.dr_db(distortion.rms, noise_rms):.3f}")
     print(f"signal_rms_na = {distortion.rms * 1e9:.5f}")
     print(f"noise_rms_pa = {noise_rms * 1e12:.5f}")
@@ -44,6 +84,8 @@ def main():
     print(f"thd_pct = {distortion.thd * 100:.4f}")
     print(f"code = {code}")
     print(f"fc_hz = {fc:.2f}")
+    print(f"mic_pole_over_fc = {pole / fc:.3f}")
+    print(f"mic_trough_na = {trough * 1e9:.3f}")
 
 
 if __name__ == "__main__":

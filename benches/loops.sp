@@ -46,7 +46,7 @@ xinput vdd 0 mic vin ib_input tone cal_en abc_input
 xdac vdd 0 ib_dac code0 code1 code2 code3 code4 code5 half idac abc_dac
 xfilter vdd 0 vin idac ib_filter v2 d1 g1 d2 g2 abc_filter_core
 xoutput vdd 0 v2 band_a band_b abc_filter_output
-xenvelope vdd 0 band_a ib_envelope hold mean ienv loop_out loop_in peak follow abc_envelope_core
+xenvelope vdd 0 band_a ib_envelope hold mean ienv loop_out loop_in trim_out trim_in peak follow abc_envelope_core
 xcomparator vdd 0 band_b mean strobe cal_en cmp abc_comparator
 
 * probes
@@ -59,6 +59,9 @@ iprobe_filter2 0 d2 dc 0 ac {i_filter2}
 .param v_mean=0 i_mean=0
 vprobe_mean loop_out loop_in dc 0 ac {v_mean}
 iprobe_mean 0 loop_out dc 0 ac {i_mean}
+.param v_balance=0 i_balance=0
+vprobe_balance trim_out trim_in dc 0 ac {v_balance}
+iprobe_balance 0 trim_out dc 0 ac {i_balance}
 .param v_peak=0 i_peak=0
 vprobe_peak peak follow dc 0 ac {v_peak}
 iprobe_peak 0 peak dc 0 ac {i_peak}
@@ -105,6 +108,18 @@ ac dec 20 10 100meg
 wrdata loops_mean_p1_i.txt i(vprobe_mean) v(loop_out)
 alterparam v_mean=0
 alterparam i_mean=0
+alterparam v_balance=1
+alterparam i_balance=0
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p1_v.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=1
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p1_i.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=0
 alterparam code=2
 alterparam offset=3e-08
 alterparam inject=0
@@ -144,6 +159,18 @@ ac dec 20 10 100meg
 wrdata loops_mean_p2_i.txt i(vprobe_mean) v(loop_out)
 alterparam v_mean=0
 alterparam i_mean=0
+alterparam v_balance=1
+alterparam i_balance=0
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p2_v.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=1
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p2_i.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=0
 alterparam code=2
 alterparam offset=-3e-08
 alterparam inject=0
@@ -183,6 +210,18 @@ ac dec 20 10 100meg
 wrdata loops_mean_p3_i.txt i(vprobe_mean) v(loop_out)
 alterparam v_mean=0
 alterparam i_mean=0
+alterparam v_balance=1
+alterparam i_balance=0
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p3_v.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=1
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p3_i.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=0
 alterparam code=61
 alterparam offset=0
 alterparam inject=0
@@ -222,6 +261,18 @@ ac dec 20 10 100meg
 wrdata loops_mean_p4_i.txt i(vprobe_mean) v(loop_out)
 alterparam v_mean=0
 alterparam i_mean=0
+alterparam v_balance=1
+alterparam i_balance=0
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p4_v.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=1
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p4_i.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=0
 alterparam code=61
 alterparam offset=3e-08
 alterparam inject=0
@@ -261,6 +312,18 @@ ac dec 20 10 100meg
 wrdata loops_mean_p5_i.txt i(vprobe_mean) v(loop_out)
 alterparam v_mean=0
 alterparam i_mean=0
+alterparam v_balance=1
+alterparam i_balance=0
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p5_v.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=1
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p5_i.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=0
 alterparam code=61
 alterparam offset=-3e-08
 alterparam inject=0
@@ -300,6 +363,18 @@ ac dec 20 10 100meg
 wrdata loops_mean_p6_i.txt i(vprobe_mean) v(loop_out)
 alterparam v_mean=0
 alterparam i_mean=0
+alterparam v_balance=1
+alterparam i_balance=0
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p6_v.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=1
+reset
+ac dec 20 0.001 100meg
+wrdata loops_balance_p6_i.txt i(vprobe_balance) v(trim_out)
+alterparam v_balance=0
+alterparam i_balance=0
 alterparam code=23
 alterparam offset=0
 alterparam inject=1e-09

@@ -3,7 +3,8 @@
 from pathlib import Path
 
 # name, node on the probe's driven side, node on its other side
-LOOPS = [("filter1", "d1", "g1"), ("filter2", "d2", "g2"), ("mean", "loop_out", "loop_in"), ("peak", "peak", "follow")]
+LOOPS = [("filter1", "d1", "g1"), ("filter2", "d2", "g2"), ("mean", "loop_out", "loop_in"),
+         ("balance", "trim_out", "trim_in"), ("peak", "peak", "follow")]
 
 # point, dac code, dc current sourced into MIC, dc current injected into the rectifier's summing node
 POINTS = [("p1", 2, 0, 0), ("p2", 2, 30e-9, 0), ("p3", 2, -30e-9, 0),
@@ -11,7 +12,11 @@ POINTS = [("p1", 2, 0, 0), ("p2", 2, 30e-9, 0), ("p3", 2, -30e-9, 0),
           ("q1", 23, 0, 1e-9), ("q2", 23, 0, 6e-9), ("q3", 23, 0, 18e-9)]
 
 # the peak detector is cut off without a rectified current, so it is measured only at the q points
-MEASURED = {"filter1": "p", "filter2": "p", "mean": "p", "peak": "q"}
+MEASURED = {"filter1": "p", "filter2": "p", "mean": "p", "balance": "p", "peak": "q"}
+
+# the balance gate sees only picoampere conductances, so its integrator pole lies near 0.02 Hz and
+# the sweep starts below it, where the loop gain is still real and positive
+START_HZ = {"balance": 1e-3}
 
 HEAD = """loops: tian probes in the local feedback loops (written by benches/make_loops.py)
 
@@ -45,7 +50,7 @@ xinput vdd 0 mic vin ib_input tone cal_en abc_input
 xdac vdd 0 ib_dac code0 code1 code2 code3 code4 code5 half idac abc_dac
 xfilter vdd 0 vin idac ib_filter v2 d1 g1 d2 g2 abc_filter_core
 xoutput vdd 0 v2 band_a band_b abc_filter_output
-xenvelope vdd 0 band_a ib_envelope hold mean ienv loop_out loop_in peak follow abc_envelope_core
+xenvelope vdd 0 band_a ib_envelope hold mean ienv loop_out loop_in trim_out trim_in peak follow abc_envelope_core
 xcomparator vdd 0 band_b mean strobe cal_en cmp abc_comparator
 """
 
@@ -71,7 +76,8 @@ def deck():
                 continue
             for run, (voltage, current) in (("v", (1, 0)), ("i", (0, 1))):
                 lines += [f"alterparam v_{name}={voltage}", f"alterparam i_{name}={current}", "reset",
-                          "ac dec 20 10 100meg", f"wrdata loops_{name}_{point}_{run}.txt i(vprobe_{name}) v({driven})"]
+                          f"ac dec 20 {START_HZ.get(name, 10):g} 100meg",
+                          f"wrdata loops_{name}_{point}_{run}.txt i(vprobe_{name}) v({driven})"]
             lines += [f"alterparam v_{name}=0", f"alterparam i_{name}=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

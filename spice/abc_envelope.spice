@@ -47,11 +47,11 @@ cw_fd fd vss 1f
 .ends abc_envelope_peak
 
 .subckt abc_envelope vdd vss band_a ibias hold mean ienv
-xcore vdd vss band_a ibias hold mean ienv loop loop peak peak abc_envelope_core
+xcore vdd vss band_a ibias hold mean ienv loop loop trim trim peak peak abc_envelope_core
 .ends abc_envelope
 
-* the mean tracker and peak detector loops close outside the core, so that the loops bench can open them
-.subckt abc_envelope_core vdd vss band_a ibias hold mean ienv loop_out loop_in peak follow
+* the mean tracker, balance and peak detector loops close outside the core, so that the loops bench can open them
+.subckt abc_envelope_core vdd vss band_a ibias hold mean ienv loop_out loop_in trim_out trim_in peak follow
 * bias, 5 na in, 0.125 na unit out; the input current first crosses the cascode diode, so
 * vcas exists as soon as ibias flows and the bias has no zero-current state
 xmbc ibias ibias ib0 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,6 +61,12 @@ xmb1c pref ibias pd1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xmb2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb4 nrel pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb5 nrel nrel vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* steering gate, one unit through two diodes at lower density than the cascode bias, so it
+* sits 0.28 to 0.35 v below ibias over the corners
+xmv0 vo pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmv1 vo vo vv vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmv2 vv vv vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * low nmos cascode bias for the tracker sinks, whose drains go down to 0.3 v
 xmk1 ncas pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -112,26 +118,40 @@ xmy0 ym0 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 xmy0c ny pcas ym0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmy1 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmy1c mean pcas ym1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmy2 pos ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmy3 neg ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* band copies
-xmx1 dx1 band_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmx1c pos ibias dx1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmx2 dx2 band_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmx2c neg ibias dx2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rectifier: one band copy against one reference copy, so the sign of the difference is decided
+* at one node. a band excess pulls t down until the steering device feeds it from the positive
+* diode; a reference excess lifts neg into the stacked diode
+xmx1 t band_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmy2 neg nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxs neg ibias t vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmxo pos vo t vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* positive half wave, pmos diode only
-xmp0 pos pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xmp1 peak pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* positive half wave
+xmp0 pos pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 peak pos vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* negative half wave, stacked nmos diode keeps the band cascode in saturation
-xmn0 neg neg nst vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xmn0s nst nst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xmn1 flip neg fst vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xmn1s fst nst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* negative half wave; the narrow stacked diode lifts neg at picoamperes, which holds t up and the
+* steering device's leakage down in silence, also where the cascode falls into triode (ff, 70 c)
+xmn0 neg neg nst vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn0s nst nst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn1 flip neg fst vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn1s fst nst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmn2 flip flip vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xmn3 peak flip vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* balance loop: the rectifier's reference is its own copy, set by a gate that small copies of
+* the two half waves charge and discharge. it settles where the half waves balance, so every
+* copy's mismatch stays inside the loop. the mean output keeps the tracker's copy, because an
+* error between the two small copies moves the balance whenever a tone is present
+xmr dr trim_in vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrc nr ibias dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmr0 rm0 nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr0c nr pcas rm0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmqp trim_out pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmqn trim_out neg qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmqns qn nst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xct trim_out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * peak detector
 xhold vdd vss hold pref nrel vp peak follow abc_envelope_peak
@@ -146,7 +166,10 @@ cw_band band_a vss 5f
 cw_vm vm vss 3f
 cw_ny ny vss 2f
 cw_pos pos vss 2f
+cw_t t vss 1f
 cw_neg neg vss 2f
+cw_trim trim_out vss 2f
+cw_nr nr vss 2f
 cw_flip flip vss 1f
 cw_peak peak vss 2f
 cw_out out vss 1f

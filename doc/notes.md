@@ -108,3 +108,85 @@ phase, so fc read 0.4 % low at code 23 and 0.6 % low at code 61 (review finding 
 calibrate now take the band current as band_a's voltage over band_a's own impedance, both from
 .ac on one sweep. The ac bench at tt on the schematic then gave fc = 4073.1 Hz and Q = 3.881 at
 code 23, as the held-out run of the review had found from the current.
+
+## Operating point of the channel on the fingered core
+
+With the drawn core in the channel, ac at tt gave Q = 1413 and fc = 9396 Hz at code 0. Every
+stepping method of the operating point failed, and ngspice's fallback transient stopped after
+10 us, before the core had settled, with p1 and p2 near 0.5 V instead of 0.1 V. The cause is
+the split of the 96 um exponential devices into fingers, not the layout: the schematic fails the
+same way with the devices split into 4 or 8 fingers and converges with 2, while supply ramps of
+1 us to 200 us settle into the right state (p1 = 0.0996 V). The configuration now gives the
+fallback transient 10 ms (optran in the spice init lines), and the extracted core then reads
+Q = 3.994 and fc = 4067.3 Hz at code 24 in ac at tt (scratch copy of the tree, extracted core).
+A bench that still reaches its operating point only by the fallback says so in a note.
+
+## MIM plate overlapped by its own metal4 strap
+
+Magic extracted 0.32 pF between the plates of each 61.2 um state unit on top of the capacitor
+itself, where the metal4 strap over the bottom plate was drawn across the whole unit. The strap
+now covers a fifth of each plate, which cut the parasitic on v1 from 1.5 pF to 0.48 pF and moved
+the extracted core's fc from 4011 Hz to 4142 Hz in the core bench at tt.
+
+## Coupling between the two state nodes
+
+Metal5 strips of v1 crossing the plates of the other capacitor gave 180 fF from v1 to v2 in the
+extracted netlist of signoff extract. v1 now runs between the capacitor rows and v2 along the
+outer edges, with quiet nets between loop nodes in the bus, which gives 19 fF.
+
+## Taps of the drawn core
+
+Magic's full rules flagged 103 n-diffusions and 66 p-diffusions more than 15 um from a tap, with
+ties only at the row ends. Tie strips in local interconnect now run along every row, under the
+metal1 stubs, and the DRC of signoff run on the core is clean.
+
+## IENV floor from the rectifier's copies
+
+In silence IENV read 0.004 to 4.8 nA at slow_cold over 30 samples, against 0.76 nA for the weak
+tone (review finding A2). Each half wave had its own band and mean copies outside the mean
+tracker's loop, so their mismatch became a standing half-wave current. The rectifier now takes
+one band copy against one reference copy and decides the sign at a single node with a steering
+device, and a balance loop sets that reference: small copies of the two half waves charge and
+discharge a 9.8 pF gate, so the copies' mismatch lies inside the loop. The silence bench then gave
+0.0088 to 0.0218 nA at slow_cold and 0.055 to 0.098 nA at fast_hot over 30 samples (schematic).
+
+## Balance loop moving the comparator's mean
+
+In the first cut the balance gate drove the tracker's mean copy itself. At the 3 % THD amplitude
+at slow_cold (scratch transient) the mean copy sat 4.4 nA, 19 %, above the band mean, because the
+charge and discharge copies differed 2.8 times: a pfet's threshold moves with length, and the copy
+was W 0.42 L 16 against a W 2 L 1 diode. A unit copy of four devices in series was tried next and
+was ruled by leakage at picoamperes (floor 0.14 nA). The rectifier now has its own reference
+chain, and mean keeps the tracker's copy.
+
+## Steering leakage in silence
+
+With the steering bias vo only 0.25 V below ibias, silence read 0.12 nA at tt and 0.18 nA at
+fast_hot in a scratch .op, and at fast_hot the cascode fell into triode. A W 16 diode in the vo
+bias and narrow W 0.42 L 2 stacked diodes gave 0.029 nA at tt and 0.072 nA at fast_hot in the
+same .op.
+
+## Class-A headroom moving with the copy
+
+A copy of the MIC diode current in a fixed ratio empties vin at the same input where the MIC
+diode cuts off, so raising the class-A current alone moved the 3 % THD point with it (review
+finding A3). The class-A sink is now 24 units (120 nA), and 6 units (30 nA) are taken back at vin,
+so vin keeps about 30 nA quiescent and has headroom beyond the diode's trough. dr at slow_cold
+then gave the MIC pole at 19 fc at the 62 nA trough of the 3 % THD tone (schematic).
+
+## Output expander out of weak inversion
+
+The expander runs at 64 to 68 nA per square (gm UT / I = 0.60) and alone sets the 3 % THD point,
+where THD grows linearly with amplitude. Three attempts, at slow_cold on the schematic: a 16 times
+wider expander on an ideal raised source (scratch only) lowered THD at 30 nA from 1.32 % to
+0.98 % and moved the 3 % point from 62 to 66 nA, but raised the band's DC by 27 %, so it needs a
+real low-impedance source node; a 4 times wider expander with a 4:1 PMOS mirror down (about
+16 nA per square) gave no change (1.35 % against 1.32 %) for 72 nA more; a flipped-voltage
+follower for the source node needs a bias port on abc_filter_output and a new loop, and was not
+built. The expander stays as it was and dr keeps its limit with 1.37 dB of margin at slow_cold.
+
+## Integrator loop refused by the margin check
+
+The balance loop's gain has -90 degrees at 10 Hz, where the loops sweep started, and the margin
+code refused it. Its sweep now starts at 1 mHz, below the loop's 0.02 Hz pole, and gives 69.6 to
+83.6 degrees over the three corners.
