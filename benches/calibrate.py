@@ -9,7 +9,7 @@ import channel
 import measure
 
 LIBRARY = channel.ROOT / "build/cosim/abc_calibration_cosim.so"
-OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold"
+OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 RELEASE_MS = 0.5
 AFTER_DONE_MS = 10.0
 POWER_WINDOW_MS = 1.0
@@ -31,7 +31,8 @@ def cells():
 
 def logic():
     """The fsm in d_cosim: inputs through bridges, outputs to the macro's own buffers."""
-    return [
+    from offset import edges, strobe_grid
+    return strobe_grid(edges(RELEASE_MS * 1e-3) + 2 / 32768) + [
         ".param tclk={1/32768}",
         "vmcu vmcu 0 {vdd}",
         "vclk_src clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})",
@@ -74,7 +75,8 @@ def transient(vdd):
         "meas tran idd avg i(vdd) from=$&t_power to=$&t_end",
         "meas tran ienv_peak max v(ienv) from=$&t_done to=$&t_end",
         "print t_end",
-        *(f"meas tran {name}_end find v({name}) at=$&t_end" for name in OUTPUTS.split()),
+        "let t_find = t_end - 1u",
+        *(f"meas tran {name}_end find v({name}) at=$&t_find" for name in OUTPUTS.split()),
         "rusage totiter traniter trantime",
         ".endc",
     ]
@@ -93,7 +95,7 @@ def main():
     link.symlink_to(LIBRARY)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    text = channel.run("calibrate_tran.sp", transient(vdd), minutes=40)
+    text = channel.run("calibrate_tran.sp", transient(vdd), minutes=40, start=False)
     levels = {name: channel.value(text, f"{name}_end") > vdd / 2 for name in OUTPUTS.split()}
     if not levels["done"]:
         raise SystemExit(f"done never rose within {STOP_MS} ms")

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 4096.0
 IENV_LOAD_OHM = 10e6
 CELLS = ["abc_bias", "abc_input", "abc_dac", "abc_filter_core", "abc_filter_output", "abc_envelope", "abc_comparator"]
-PINS = "vdd vss mic iref ienv code0 code1 code2 code3 code4 code5 half tone strobe cal_en hold cmp"
+PINS = "vdd vss mic iref ienv code0 code1 code2 code3 code4 code5 half tone strobe cal_en hold cmp trim0 trim1 trim2 trim3 trim4 trim5"
 
 
 def folder():
@@ -40,10 +40,11 @@ def surroundings(vdd_source="{vdd}", mic_source="dc 0 ac 1"):
     ]
 
 
-def fixed_controls(code, half=0, tone=0, strobe=0, cal_en=0, hold=0):
+def fixed_controls(code, half=0, tone=0, strobe=0, cal_en=0, hold=0, trim=32):
     """Logic outputs held by dc levels through the macro's own output buffers."""
     levels = {f"code{bit}": (code >> bit) & 1 for bit in range(6)}
     levels |= {"half": half, "tone": tone, "strobe": strobe, "cal_en": cal_en, "hold": hold}
+    levels |= {f"trim{bit}": (trim >> bit) & 1 for bit in range(6)}
     lines = []
     for name, level in levels.items():
         lines.append(f"v{name}_in {name}_in 0 {{{level}*vdd}}")
@@ -56,22 +57,53 @@ def channel_instance():
     return [f"xchan {PINS.replace('vss', '0')} abc_channel"]
 
 
-def run(deck_name, lines, minutes=20):
-    """Write and run one deck in the run folder; return its log text, raising on any error."""
-    path = folder() / deck_name
-    path.write_text("\n".join([f"* {deck_name}", *lines, ".end"]) + "\n")
+def execute(path, minutes):
+    """Run one written deck in the run folder; return its log text, raising on any error."""
     log = path.with_suffix(".log")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder(), stdout=stream, stderr=subprocess.STDOUT,
                               timeout=minutes * 60)
     text = log.read_text(errors="replace")
     problems = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|"
-                                                              r"no such vector|failed!", line)]
+                                                              r"no such vector|failed!|transient op started", line)]
     if done.returncode or problems:
-        raise SystemExit(f"{deck_name}: ngspice failed ({done.returncode}): {problems[:3]}; see {log}")
-    if "Transient op" in text:
-        print(f"note: {deck_name} reached its operating point only by the transient fallback")
+        raise SystemExit(f"{path.name}: ngspice failed ({done.returncode}): {problems[:3]}; see {log}")
     return text
+
+
+SCHEMATIC_CORE = ROOT / "spice/abc_filter_core.spice"
+NODE = re.compile(r"(?m)^([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def start_points(text):
+    """.nodeset lines from the log of 'print all'; ngspice ignores, with a warning, a node the deck lacks."""
+    lines = [f".nodeset v({name})={number}" for name, number in NODE.findall(text)]
+    if not lines:
+        raise SystemExit("the schematic operating point printed no node voltages")
+    return lines
+
+
+def run(deck_name, lines, minutes=20, start=True):
+    """Write and run one deck in the run folder; return its log text, raising on any error.
+
+    The drawn core's fingered exponential devices defeat ngspice's gmin and source stepping from a
+    cold start, and the fallback transient ends in an unsettled state. So with start, the deck is
+    first solved with the schematic core, whose operating point converges, and that solution is
+    the starting point of every operating point of the deck itself.
+    """
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    included = f'.include "{netlist}"'
+    if start and netlist and ".control" in lines and included in lines:
+        control = lines.index(".control")
+        first = list(lines[:control])
+        first.insert(first.index(included), f'.include "{SCHEMATIC_CORE}"')
+        path = folder() / f"{Path(deck_name).stem}_start.sp"
+        path.write_text("\n".join([f"* {path.name}", *first, ".control", "op", "print all", ".endc", ".end"]) + "\n")
+        nodesets = start_points(execute(path, minutes))
+        lines = lines[:control] + nodesets + lines[control:]
+    path = folder() / deck_name
+    path.write_text("\n".join([f"* {deck_name}", *lines, ".end"]) + "\n")
+    return execute(path, minutes)
 
 
 def value(text, name):

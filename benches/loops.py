@@ -1,12 +1,13 @@
 """Phase margins of the loops that benches/loops.sp opened with Tian probes."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel
+import loops_deck
 import measure
 
 
@@ -27,7 +28,8 @@ def margins(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = channel.folder()
+    channel.run("loops.sp", channel.includes() + loops_deck.deck())
     smallest = math.inf
     for loop, results in margins(folder).items():
         worst = min(margin.pm_deg for _, margin in results)

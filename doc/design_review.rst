@@ -129,14 +129,80 @@ met at slow_cold; R8, IENV of 0.004 nA 0.1 ms after DONE at tt; R9, fc(61) of at
 over 30 samples at fast_hot; R10, code 23 at tt; R12, Q sigma of 6.0 % at slow_cold. R3 and R7
 are make targets of the corner closure and have not been run.
 
-Changes since the review
-------------------------
+Review of the circuit as first built
+-----------------------------------
 
-Designing the blocks changed the plan in four places, each recorded in the design notes. The filter
-core is NMOS with its bodies at VSS instead of PMOS with wells tied to the sources, because the
-kit's PMOS leaves weak inversion at the core's currents. The class-A PMOS diode at MIC hands a
-half-size current copy to the filter's own NMOS log compressor, so ``vin`` is a current. The tone
-pair takes its reference from the input block's ``ibias`` (there is no separate tone reference).
-The damping leg is 0.3 of the time-constant current (10:3 units) to offset the core's parasitic
-phase. These changes have not yet had the independent review that the plan had; that review
-stands in ``signoff/pending``.
+The first whole channel changed the plan in four places: the filter core is NMOS with its bodies
+at VSS instead of PMOS with wells tied to the sources, because the kit's PMOS leaves weak
+inversion at the core's currents; the class-A PMOS diode at MIC hands a half-size current copy to
+the filter's own NMOS log compressor, so ``vin`` is a current; the tone pair takes its reference
+from the input block's ``ibias``; and the damping leg is 0.3 of the time-constant current (10:3
+units) to offset the core's parasitic phase. That circuit and these changes were reviewed from
+the specification, the plan and the netlists, and each failing case was checked with simulations
+of the netlists (schematic, fixed seeds) and with the behavioural calibration bench. The findings
+A1 to A6 below are that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+A1_ROW
+   * - A2
+     - In silence the rectifier passed the mismatch of its band and mean copies, which lay outside
+       the mean tracker's loop, to the peak detector. Over 30 samples IENV read 0.004 to 4.8 nA at
+       slow_cold and 0.17 to 5.2 nA at fast_hot, against 0.76 and 0.88 nA for the weak tone.
+     - serious
+     - One band copy against one reference copy, with the sign decided at a single node by a
+       steering device, and a balance loop that sets the reference from small copies of the two
+       half waves, so the copies' mismatch lies inside the loop.
+     - ``silence``, 30 samples at slow_cold and at fast_hot (rows ``ienv_silence_slow`` and
+       ``ienv_silence_hot``, each at half of the envelope bench's weak-tone IENV at that corner);
+       ``loops`` measures the balance loop.
+   * - A3
+     - At the 3 % THD point (58 to 61 nA at MIC against a 60 nA class-A current) the MIC diode
+       nearly cut off, so its pole fell to about 0.5 fc at the trough, and the output expander
+       (W/L 0.35 at 22 nA) compressed out of weak inversion. dr had 1.04 dB of margin at
+       slow_cold.
+     - serious
+     - A class-A current of 120 nA with 30 nA taken back at ``vin``, so that ``vin`` keeps its
+       quiescent 30 nA and headroom beyond the diode's trough, and a tone pair of 6 units. The
+       expander is still out of weak inversion: four attempts, recorded in the design notes,
+       found no raised source node whose noise and power pay for its 0.5 dB, and it stands in
+       ``signoff/pending``.
+     - ``dr`` at every corner, which prints ``mic_pole_over_fc`` from an .op with the trough's
+       current at MIC and ``dr_db``.
+   * - A4
+     - IENV rose to 0.49 nA 2.3 ms after DONE at tt, a false wake, because the band and its mean
+       copy step when the tone pair and the comparator loads switch off and the mean tracker was
+       still settling when ``hold`` released the peak detector 2 ms later.
+       ``ienv_done_na``, read 0.1 ms after DONE, showed 0.004 nA.
+     - serious
+     - ``hold`` stays high for 32 tone periods (7.8 ms) after ``cal_en`` falls.
+     - ``calibrate`` prints ``ienv_after_done_na``, the peak from DONE to DONE + 10 ms, held by
+       the rows ``ienv_after_done_tt``, ``_slow`` and ``_hot``; ``envelope`` prints the same
+       release from its operating point (``ienv_release_peak_na``).
+   * - A5
+     - fc and Q were read from the voltage of ``band_a``, whose node pole adds phase: fc read
+       0.4 % low at code 23 and 0.6 % low at code 61.
+     - minor
+     - ``ac``, ``reach`` and ``calibrate`` take the band current as ``band_a``'s voltage over the
+       node's own impedance, both from .ac on one sweep. The same change found that ``reach``
+       had measured code 63 in place of 61.
+     - The tests of the conversion (``test_node_current_*``); ``ac``, ``reach`` and
+       ``calibrate``.
+   * - A6
+     - The transient of ``calibrate`` placed the logic's buffers before the channel and its .ac
+       did not, so in a mismatch run the .ac measured another chip: one extra buffer before the
+       channel moved fc at a fixed code by up to 20 % at slow_cold.
+     - serious
+     - Both decks list the same standard cells in one order, with the logic's outputs held by
+       sources at the levels found in place of d_cosim for the .ac.
+     - ``test_calibrate_decks_list_the_same_instances_in_the_same_order``; ``make
+       calibrate-mismatch``.
+
+CHANGES_SINCE

@@ -1,20 +1,21 @@
-// in = {clk, rst_n, cmp}, out = {code[5:0], half, done, tone, strobe, cal_en, hold}
+// in = {clk, rst_n, cmp}, out = {code[5:0], half, done, tone, strobe, cal_en, hold, trim[5:0]}
 module abc_calibration_cosim (
   input  logic [2:0]  in,
-  output logic [11:0] out
+  output logic [17:0] out
 );
 
   abc_calibration calibration (
     .clk    (in[2]),
     .rst_n  (in[1]),
     .cmp    (in[0]),
-    .code   (out[11:6]),
-    .half   (out[5]),
-    .done   (out[4]),
-    .tone   (out[3]),
-    .strobe (out[2]),
-    .cal_en (out[1]),
-    .hold   (out[0])
+    .code   (out[17:12]),
+    .half   (out[11]),
+    .done   (out[10]),
+    .tone   (out[9]),
+    .strobe (out[8]),
+    .cal_en (out[7]),
+    .hold   (out[6]),
+    .trim   (out[5:0])
   );
 
 endmodule

@@ -12,10 +12,11 @@ module tb_channel;
   logic clk = 0, rst_n = 0, cmp = 0;
   logic [5:0] code;
   logic half, done, tone, strobe, cal_en, hold;
+  logic [5:0] trim;
 
   abc_calibration dut (.*);
 
-  real target, offset, sound_band, sound_df, df_start, df_step;
+  real target, offset, trim_step, sound_band, sound_df, df_start, df_step;
   int df_count, phase_count;
 
   // channel state
@@ -159,14 +160,14 @@ module tb_channel;
 
       if (strobe && !strobe_last) begin
         total(cycle * T_CLK, y, dy);
-        cmp = (y + offset) > 0.0;
+        cmp = (y + offset + (trim - 32.0) * trim_step) > 0.0;
       end
       strobe_last = strobe;
     end
 
     x = code + 0.5 * half;
-    $display("df %7.2f phase %6.1f c1 %2d c2 %2d retries %2d code %2d half %0d x %5.1f err %6.2f %% done %7.2f ms",
-             df, phase * 180.0 / PI, c1, c2, retries_seen, code, half, x,
+    $display("df %7.2f phase %6.1f c1 %2d c2 %2d retries %2d code %2d half %0d x %5.1f trim %2d err %6.2f %% done %7.2f ms",
+             df, phase * 180.0 / PI, c1, c2, retries_seen, code, half, x, trim,
              100.0 * (x - target) / (32.0 + target),
              done_cycle < 0 ? -1.0 : done_cycle * T_CLK * 1e3);
   endtask
@@ -174,16 +175,16 @@ module tb_channel;
   initial begin
     if (!$value$plusargs("target=%f", target)) target = 23.3;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
+    if (!$value$plusargs("trim_step=%f", trim_step)) trim_step = 0.015;
     if (!$value$plusargs("sound=%f", sound_band)) sound_band = 0.0;
     if (!$value$plusargs("df_start=%f", df_start)) df_start = 43.0;
     if (!$value$plusargs("df_step=%f", df_step)) df_step = 1.0;
     if (!$value$plusargs("df_count=%d", df_count)) df_count = 1;
     if (!$value$plusargs("phases=%d", phase_count)) phase_count = 8;
 
-    // tone fundamental sets a band swing of 0.5 of the mean at fc
+    // tone fundamental sets a band swing of 0.5 of the mean at fc; offset and trim step are
+    // fractions of the band mean
     tone_amp = 0.5 * PI / (2.0 * Q);
-    // offset given as a fraction of the tone's band swing
-    offset = offset * 0.5;
 
     for (int i = 0; i < df_count; i++)
       for (int p = 0; p < phase_count; p++)

@@ -1,6 +1,4 @@
-"""Writes benches/loops.sp: every local loop opened by a Tian probe, at each of its operating points."""
-
-from pathlib import Path
+"""The loops deck: every local loop opened by a Tian probe, at each of its operating points."""
 
 # name, node on the probe's driven side, node on its other side
 LOOPS = [("filter1", "d1", "g1"), ("filter2", "d2", "g2"), ("mean", "loop_out", "loop_in"),
@@ -18,17 +16,7 @@ MEASURED = {"filter1": "p", "filter2": "p", "mean": "p", "balance": "p", "peak":
 # the sweep starts below it, where the loop gain is still real and positive
 START_HZ = {"balance": 1e-3}
 
-HEAD = """loops: tian probes in the local feedback loops (written by benches/make_loops.py)
-
-.include ../spice/abc_bias.spice
-.include ../spice/abc_input.spice
-.include ../spice/abc_dac.spice
-.include ../spice/abc_filter_core.spice
-.include ../spice/abc_filter_output.spice
-.include ../spice/abc_envelope.spice
-.include ../spice/abc_comparator.spice
-
-vdd vdd 0 {vdd}
+HEAD = """vdd vdd 0 {vdd}
 iiref 0 iref 50n
 rref iref 0 10g
 .param offset=0 inject=0
@@ -51,12 +39,13 @@ xdac vdd 0 ib_dac code0 code1 code2 code3 code4 code5 half idac abc_dac
 xfilter vdd 0 vin idac ib_filter v2 d1 g1 d2 g2 abc_filter_core
 xoutput vdd 0 v2 band_a band_b abc_filter_output
 xenvelope vdd 0 band_a ib_envelope hold mean ienv loop_out loop_in trim_out trim_in peak follow abc_envelope_core
-xcomparator vdd 0 band_b mean strobe cal_en cmp abc_comparator
+xcomparator vdd 0 band_b mean strobe cal_en 0 0 0 0 0 vdd cmp abc_comparator
 """
 
 
 def deck():
-    lines = [HEAD.rstrip("\n")]
+    """Deck lines after the includes, up to .endc."""
+    lines = HEAD.rstrip("\n").split("\n")
     for bit in range(6):
         lines.append(f"vcode{bit}_in code{bit}_in 0 {{(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))*vdd}}")
         lines.append(f"xcode{bit}_buf code{bit}_in 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_2")
@@ -79,9 +68,5 @@ def deck():
                           f"ac dec 20 {START_HZ.get(name, 10):g} 100meg",
                           f"wrdata loops_{name}_{point}_{run}.txt i(vprobe_{name}) v({driven})"]
             lines += [f"alterparam v_{name}=0", f"alterparam i_{name}=0"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-if __name__ == "__main__":
-    Path(__file__).with_name("loops.sp").write_text(deck())
+    lines.append(".endc")
+    return "\n".join(lines).split("\n")

@@ -1,0 +1,264 @@
+"""Offset of the comparison as the search sees it, with the tone running and the comparator clocked.
+
+The DAC is held at the code nearest the target, estimated from fc at code 32 (fc rises as 32 plus
+the code) by .ac of the band current, in a deck with the same cells in the same order as the
+transient. The transient starts from the channel's operating point with the logic in d_cosim, so
+the tone, both strobes and the reference trim run as in calibration. A probe current at MIC in
+quadrature with the tone's fundamental ramps from 0 to +A and then to -A, so that the band
+current at the strobes passes its mean twice, as the tone's own response does at the codes that
+the search visits. The trim centres itself on the first pass, and the second is read.
+
+At each strobe the band current, as the comparator input sees it (the drain current of band_b's
+diode load), is taken just before the strobe's rising edge, the decision from cmp two clocks
+later, and the band mean as that current averaged over the tone period centred on the strobe.
+Each period then gives what the search counts: the half difference of the band current at its
+two strobes over the mean, and its vote (up when only the early strobe reads high, down when only
+the late one does, none otherwise). The figure offset_pct is the half difference at which the vote
+changes sign, in percent of the mean, taken midway between the largest half difference that voted
+down and the smallest that voted up, and widened to any period between them that did not vote or
+voted the wrong way. It holds every offset that does not turn with the tone, the residual of the
+trim, kickback, and the mean copy's ripple in quadrature, which does. Where every vote went one
+way, the threshold lies beyond the sweep, and the figure is the sweep's own extreme, a lower bound.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel
+import measure
+
+LIBRARY = channel.ROOT / "build/cosim/abc_calibration_cosim.so"
+LOGIC_OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
+HELD = [f"code{bit}" for bit in range(6)] + ["half"]
+DRIVEN = ["tone", "strobe", "cal_en", "hold"] + [f"trim{bit}" for bit in range(6)]
+BAND_B_CURRENT = "@m.xchan.xcomparator.xlb.msky130_fd_pr__nfet_01v8[id]"
+
+TCLK = 1 / 32768
+PERIOD = 8 * TCLK
+RELEASE = 0.1e-3
+PROBE_CODE = 32
+SETTLE_PERIODS = 4
+CENTRE_PERIODS = 14
+SWEEP_PERIODS = 18
+PROBE_DEVIATION = 0.15
+SWEEP_MIN = 0.04
+
+
+def cells():
+    """Every standard cell around the channel, in the one order that both decks use."""
+    lines = [
+        "xclk_drv clk_src 0 0 vmcu vmcu clk_pin sky130_fd_sc_hd__buf_2",
+        "xrst_drv rst_src 0 0 vmcu vmcu rst_pin sky130_fd_sc_hd__buf_2",
+        "xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1",
+    ]
+    lines += [f"x{name}_buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in HELD + DRIVEN]
+    return lines + channel.channel_instance()
+
+
+def held(code, half, vdd):
+    return [f"v{name}_in {name}_in 0 {vdd * ((code >> bit) & 1):g}" for bit, name in enumerate(HELD[:6])] + \
+        [f"vhalf_in half_in 0 {vdd * half:g}"]
+
+
+def estimate_code(freq, current, base=32, probe_code=PROBE_CODE):
+    """The setting nearest the target in half codes, from fc at one code, since fc rises as base
+    plus the setting; returns (code, half, band current per MIC current at resonance, fc)."""
+    fc, _ = measure.fc_and_q(freq, current)
+    steps = min(max(round(2 * ((base + probe_code) * channel.TARGET_HZ / fc - base)), 0), 127)
+    gain = float(np.interp(math.log(fc), np.log(freq), np.abs(current)))
+    return steps // 2, steps % 2, gain, fc
+
+
+def edges(release=RELEASE):
+    """First tone rising edge: the first clock edge after reset is released."""
+    first = math.ceil((release - TCLK / 2) / TCLK)
+    return TCLK / 2 + first * TCLK
+
+
+def strobe_grid(first_strobe, points=12, spacing=250e-9):
+    """Bench sources whose corners force time points through the first 3 us after every strobe.
+
+    The latch resolves over one to two microseconds, which the default step control crosses in
+    a few steps and can then resolve the wrong way; these sources touch nothing but a resistor.
+    """
+    lines = []
+    for index in range(points):
+        delay = first_strobe + (index + 0.5) * spacing
+        lines.append(f"vgrid{index} grid{index} 0 pulse(0 1 {delay:.9g} 1n 1n 1n {4 * TCLK:.9g})")
+        lines.append(f"rgrid{index} grid{index} 0 1meg")
+    return lines
+
+
+def body(code, half, vdd, probe_amplitude):
+    """Logic, probe and cells of both decks; only sources differ between them."""
+    start = edges()
+    sweep_start = start + (SETTLE_PERIODS + CENTRE_PERIODS) * PERIOD
+    sweep_end = sweep_start + SWEEP_PERIODS * PERIOD
+    # the first ramp lets the trim centre itself as the strobes pass the mean, the second is read
+    ramp = f"pwl(0 0 {start + SETTLE_PERIODS * PERIOD:.9g} 0 {sweep_start:.9g} {probe_amplitude:.6g} " \
+           f"{sweep_end:.9g} {-probe_amplitude:.6g})"
+    digital = [f"{name}_d" for name in LOGIC_OUTPUTS.split()]
+    lines = [
+        "vmcu vmcu 0 {vdd}",
+        f"vclk_src clk_src 0 pulse(0 {{vdd}} {TCLK / 2:.9g} 2n 2n {TCLK / 2 - 2e-9:.9g} {TCLK:.9g})",
+        f"vrst_src rst_src 0 pwl(0 0 {RELEASE:.9g} 0 {RELEASE + 1e-9:.9g} {{vdd}})",
+        "ain [clk_pin rst_pin cmp_out] [clk rst_n cmp_d] to_logic",
+        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n",
+        f"acal [clk rst_n cmp_d] [{' '.join(digital)}] abc_cal",
+        '.model abc_cal d_cosim simulation="./abc_calibration_cosim.so"',
+        f"aout [{' '.join(name + '_d' for name in DRIVEN)}] [{' '.join(name + '_in' for name in DRIVEN)}] to_analog",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n",
+        f"vramp ramp 0 {ramp}",
+        # quadrature with the tone's fundamental, whose rising zero crossing is at the tone's edge
+        f"bprobe 0 mic i=v(ramp)*cos(2*pi*{channel.TARGET_HZ:g}*(time-{start:.9g}))",
+    ] + strobe_grid(start + 2 * TCLK) + held(code, half, vdd) + channel.band_probe()
+    return lines + cells(), (sweep_start, sweep_end)
+
+
+def search_deck(vdd):
+    """Band current per MIC current at the probe code, and the band current at its operating point."""
+    lines, _ = body(PROBE_CODE, 0, vdd, 0.0)
+    control = channel.band_sweeps("offset_search")
+    control.insert(1, f"let band_dc = abs({channel.BAND_A_CURRENT})")
+    control.insert(2, "print band_dc")
+    return lines + [".control", *control, ".endc"]
+
+
+def transient_deck(code, half, vdd, probe_amplitude):
+    lines, window = body(code, half, vdd, probe_amplitude)
+    saved = ["v(strobe)", "v(cmp)", "v(tone)", BAND_B_CURRENT] + [f"v(trim{bit})" for bit in range(6)]
+    control = [
+        ".option klu",
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 2u {window[1] + PERIOD / 2:.9g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata offset_tran.txt " + " ".join(saved),
+        "rusage trantime",
+        ".endc",
+    ]
+    return lines + control, window
+
+
+def rising_edges(time, wave, level):
+    """Times at which wave rises through level, linearly interpolated."""
+    above = wave > level
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    return [time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]) for k in found]
+
+
+def period_mean(time, wave, centre, period):
+    """Average of wave over one period centred on centre, by the trapezoid rule."""
+    low, high = centre - period / 2, centre + period / 2
+    if low < time[0] or high > time[-1]:
+        raise ValueError(f"the period around {centre:.6g} s leaves the record")
+    inside = (time > low) & (time < high)
+    points = np.concatenate(([low], time[inside], [high]))
+    values = np.interp(points, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / period)
+
+
+def strobe_samples(time, band, strobe, cmp, tone, vdd, window, period=PERIOD, delay=2 * TCLK, settle=5e-9):
+    """(phase, deviation over the mean, decision) for every strobe whose edge lies in window."""
+    samples = []
+    for edge in rising_edges(time, strobe, vdd / 2):
+        if not window[0] <= edge <= window[1]:
+            continue
+        if edge + delay > time[-1]:
+            raise ValueError(f"the strobe at {edge:.6g} s has no decision in the record")
+        mean = period_mean(time, band, edge, period)
+        if mean <= 0:
+            raise ValueError(f"band mean {mean:g} at {edge:.6g} s")
+        deviation = float(np.interp(edge - settle, time, band)) / mean - 1
+        phase = "early" if np.interp(edge, time, tone) > vdd / 2 else "late"
+        decision = bool(np.interp(edge + delay, time, cmp) > vdd / 2)
+        samples.append((phase, deviation, decision))
+    return samples
+
+
+def period_votes(samples):
+    """(half difference of the two strobes over the mean, vote) for each period, as the search
+    counts it: +1 when only the early strobe reads high, -1 when only the late one does, else 0."""
+    votes = []
+    for first, second in zip(samples, samples[1:]):
+        if first[0] == "early" and second[0] == "late":
+            vote = (first[2] and not second[2]) - (second[2] and not first[2])
+            votes.append(((first[1] - second[1]) / 2, vote))
+    if not votes:
+        raise ValueError("no period with an early and a late strobe")
+    return votes
+
+
+def vote_offset(votes, sweep_min=SWEEP_MIN):
+    """Half difference at which the search's vote changes sign, as a fraction of the mean.
+
+    The threshold lies between the largest half difference that voted down and the smallest that
+    voted up; a period that did not vote lies in the threshold's range, and a vote against the
+    sign of its half difference widens it. Returns (offset, bounded). Where every vote went one
+    way, bounded is False and the offset is the sweep's extreme on the threshold's side, a lower
+    bound, which must reach sweep_min for the figure to mean anything.
+    """
+    ups = [difference for difference, vote in votes if vote > 0]
+    downs = [difference for difference, vote in votes if vote < 0]
+    if not ups or not downs:
+        differences = [difference for difference, _ in votes]
+        extreme = -min(differences) if ups else max(differences)
+        if extreme < sweep_min:
+            raise ValueError(f"every vote went one way over {min(differences):+.4f} to {max(differences):+.4f}, "
+                             f"and the sweep does not reach {sweep_min} on the threshold's side")
+        return extreme, False
+    low, high = max(downs), min(ups)
+    worst = abs(low + high) / 2 if low < high else max(abs(low), abs(high))
+    for difference, vote in votes:
+        if vote == 0:
+            worst = max(worst, abs(difference))
+    return worst, True
+
+
+def main():
+    if not LIBRARY.exists():
+        raise SystemExit(f"{LIBRARY} is missing: run make cosim")
+    link = channel.folder() / LIBRARY.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(LIBRARY)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    head = channel.includes() + channel.surroundings()
+
+    # the same cells in the same order in both decks, so that a mismatch sample is one chip
+    text = channel.run("offset_search.sp", head + search_deck(vdd), minutes=10)
+    band = channel.value(text, "band_dc")
+    code, half, gain, fc = estimate_code(*channel.band_current("offset_search"))
+    if not (gain > 0 and band > 0):
+        raise SystemExit(f"gain {gain:g} and band current {band:g} must be positive")
+    amplitude = PROBE_DEVIATION * band / gain
+
+    deck, window = transient_deck(code, half, vdd, amplitude)
+    channel.run("offset_tran.sp", head + deck, minutes=15)
+    data = measure.read_wrdata(channel.folder() / "offset_tran.txt")
+    band_current = np.abs(data[BAND_B_CURRENT.lower()])
+    samples = strobe_samples(data["time"], band_current, data["v(strobe)"], data["v(cmp)"], data["v(tone)"], vdd,
+                             window)
+    offset, bounded = vote_offset(period_votes(samples))
+    trims = [int(sum((data[f"v(trim{bit})"][index] > vdd / 2) << bit for bit in range(6)))
+             for index in (np.searchsorted(data["time"], window[0]), -1)]
+
+    if not bounded:
+        print("note: every vote went one way; offset_pct is the sweep's extreme, a lower bound")
+    print(f"offset_pct = {100 * offset:.4f}")
+    print(f"code = {code}")
+    print(f"half = {half}")
+    print(f"fc_probe_code_hz = {fc:.2f}")
+    print(f"band_na = {band * 1e9:.4f}")
+    print(f"strobes = {len(samples)}")
+    print(f"trim_start = {trims[0]}")
+    print(f"trim_end = {trims[1]}")
+
+
+if __name__ == "__main__":
+    main()

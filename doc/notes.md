@@ -183,7 +183,13 @@ wider expander on an ideal raised source (scratch only) lowered THD at 30 nA fro
 real low-impedance source node; a 4 times wider expander with a 4:1 PMOS mirror down (about
 16 nA per square) gave no change (1.35 % against 1.32 %) for 72 nA more; a flipped-voltage
 follower for the source node needs a bias port on abc_filter_output and a new loop, and was not
-built. The expander stays as it was and dr keeps its limit with 1.37 dB of margin at slow_cold.
+built. A fourth attempt, by analysis, weighed that follower: its source voltage is
+UT ln(ratio Ir / Ib), so the shot noise of its two bias currents reaches the band current's
+relative noise one to one, and at 5 nA per branch that alone is about 35 pA rms over 100 Hz to
+20 kHz at a 22 nA band, against about 60 pA of the whole channel today. Below the core's noise it
+needs about 50 nA per branch, 100 nA more supply, for the 0.5 dB that the ideal source gave. The
+expander stays as it was, dr keeps its limit with 1.37 dB of margin at slow_cold, and the part
+stands in signoff/pending.
 
 ## Integrator loop refused by the margin check
 
