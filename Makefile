@@ -5,7 +5,8 @@ CONFIG := signoff/channel.toml
 CLOSURE := closure/channel.toml
 MISMATCH_CORNERS := slow_cold fast_hot
 CROSSING_CORNERS := fast_hot_low_supply slow_cold_high_supply slow_hot_high_mim fast_cold_low_mim
-CROSSING_BENCHES := reach loops
+CROSSING_BENCHES := reach loops silence offset
+SAMPLES := 30
 
 .PHONY: all cosim layout test check channel signoff sound-case calibrate-mismatch crossings clean
 
@@ -29,7 +30,7 @@ test:
 
 # the whole channel at the typical corner, every bench once
 channel: cosim layout
-	signoff sim $(CONFIG) calibrate ac reach dr envelope loops --corner tt --samples 0
+	signoff sim $(CONFIG) calibrate ac reach dr envelope loops silence offset --corner tt --samples 0
 
 signoff: cosim
 	signoff run $(CONFIG)
@@ -41,11 +42,12 @@ sound-case:
 	iverilog -g2012 -o build/sound_case.vvp tests/cases/sound_during_calibration/tb_channel.sv rtl/abc_calibration.sv
 	vvp -n build/sound_case.vvp +target=23.3 +sound=0.25 +df_start=43 +df_count=1 +phases=8
 
-# corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about an hour on 8 cores
+# corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about 15 minutes of cpu
+# a sample; SAMPLES=N runs the first N
 calibrate-mismatch: cosim
 	mkdir -p build/closure
 	for corner in $(MISMATCH_CORNERS); do \
-	  signoff sim $(CLOSURE) calibrate --corner $$corner --out build/closure/calibrate_$$corner | tee build/closure/calibrate_$$corner.log; \
+	  signoff sim $(CLOSURE) calibrate --corner $$corner --samples $(SAMPLES) --out build/closure/calibrate_$$corner | tee build/closure/calibrate_$$corner.log; \
 	  python3 benches/summarise.py build/closure/calibrate_$$corner/spec/calibrate $$corner --limit 5 | tee build/closure/calibrate_$$corner.md; \
 	done
 

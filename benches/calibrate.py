@@ -32,7 +32,7 @@ def cells():
 def logic():
     """The fsm in d_cosim: inputs through bridges, outputs to the macro's own buffers."""
     from offset import edges, strobe_grid
-    return strobe_grid(edges(RELEASE_MS * 1e-3) + 2 / 32768) + [
+    return strobe_grid(edges(RELEASE_MS * 1e-3) + 2 / 32768, STOP_MS * 1e-3) + [
         ".param tclk={1/32768}",
         "vmcu vmcu 0 {vdd}",
         "vclk_src clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})",

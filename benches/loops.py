@@ -29,7 +29,8 @@ def margins(folder):
 
 def main():
     folder = channel.folder()
-    channel.run("loops.sp", channel.includes() + loops_deck.deck())
+    for point in loops_deck.POINTS:
+        channel.run(f"loops_{point[0]}.sp", channel.includes() + loops_deck.deck(point))
     smallest = math.inf
     for loop, results in margins(folder).items():
         worst = min(margin.pm_deg for _, margin in results)

@@ -1,4 +1,4 @@
-"""The loops deck: every local loop opened by a Tian probe, at each of its operating points."""
+"""The loops decks: every local loop opened by a Tian probe, one deck for each operating point."""
 
 # name, node on the probe's driven side, node on its other side
 LOOPS = [("filter1", "d1", "g1"), ("filter2", "d2", "g2"), ("mean", "loop_out", "loop_in"),
@@ -19,16 +19,12 @@ START_HZ = {"balance": 1e-3}
 HEAD = """vdd vdd 0 {vdd}
 iiref 0 iref 50n
 rref iref 0 10g
-.param offset=0 inject=0
 imic 0 mic {offset}
 cmic mic 0 2p
 cpin mic 0 0.5p
 cienv ienv 0 2p
 rienv ienv 0 10meg
 iinject 0 peak {inject}
-
-* dac code from one parameter, through the output buffers
-.param code=2
 """
 
 BODY = """
@@ -43,30 +39,31 @@ xcomparator vdd 0 band_b mean strobe cal_en 0 0 0 0 0 vdd cmp abc_comparator
 """
 
 
-def deck():
-    """Deck lines after the includes, up to .endc."""
+def deck(point):
+    """Deck lines after the includes, up to .endc, for one operating point."""
+    name, code, offset, inject = point
     lines = HEAD.rstrip("\n").split("\n")
+    lines += ["", "* operating point, the dac code through the output buffers", f".param code={code} offset={offset:g} inject={inject:g}"]
     for bit in range(6):
         lines.append(f"vcode{bit}_in code{bit}_in 0 {{(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))*vdd}}")
         lines.append(f"xcode{bit}_buf code{bit}_in 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_2")
-    for name in ("half", "tone", "strobe", "cal_en", "hold"):
-        lines.append(f"x{name}_buf 0 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    for pin in ("half", "tone", "strobe", "cal_en", "hold"):
+        lines.append(f"x{pin}_buf 0 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2")
     lines.append("xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1")
-    lines.append(BODY.rstrip("\n"))
-    lines.append("\n* probes")
-    for name, driven, other in LOOPS:
-        lines += [f".param v_{name}=0 i_{name}=0", f"vprobe_{name} {driven} {other} dc 0 ac {{v_{name}}}",
-                  f"iprobe_{name} 0 {driven} dc 0 ac {{i_{name}}}"]
+    lines += BODY.rstrip("\n").split("\n")
+    lines.append("")
+    lines.append("* probes")
+    for loop, driven, other in LOOPS:
+        lines += [f".param v_{loop}=0 i_{loop}=0", f"vprobe_{loop} {driven} {other} dc 0 ac {{v_{loop}}}",
+                  f"iprobe_{loop} 0 {driven} dc 0 ac {{i_{loop}}}"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
-    for point, code, offset, inject in POINTS:
-        lines += [f"alterparam code={code}", f"alterparam offset={offset:g}", f"alterparam inject={inject:g}"]
-        for name, driven, _ in LOOPS:
-            if not point.startswith(MEASURED[name]):
-                continue
-            for run, (voltage, current) in (("v", (1, 0)), ("i", (0, 1))):
-                lines += [f"alterparam v_{name}={voltage}", f"alterparam i_{name}={current}", "reset",
-                          f"ac dec 20 {START_HZ.get(name, 10):g} 100meg",
-                          f"wrdata loops_{name}_{point}_{run}.txt i(vprobe_{name}) v({driven})"]
-            lines += [f"alterparam v_{name}=0", f"alterparam i_{name}=0"]
+    for loop, driven, _ in LOOPS:
+        if not name.startswith(MEASURED[loop]):
+            continue
+        for run, (voltage, current) in (("v", (1, 0)), ("i", (0, 1))):
+            lines += [f"alterparam v_{loop}={voltage}", f"alterparam i_{loop}={current}", "reset",
+                      f"ac dec 20 {START_HZ.get(loop, 10):g} 100meg",
+                      f"wrdata loops_{loop}_{name}_{run}.txt i(vprobe_{loop}) v({driven})"]
+        lines += [f"alterparam v_{loop}=0", f"alterparam i_{loop}=0"]
     lines.append(".endc")
     return "\n".join(lines).split("\n")

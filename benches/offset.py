@@ -80,18 +80,24 @@ def edges(release=RELEASE):
     return TCLK / 2 + first * TCLK
 
 
-def strobe_grid(first_strobe, points=12, spacing=250e-9):
-    """Bench sources whose corners force time points through the first 3 us after every strobe.
+def strobe_grid(first_strobe, stop, points=12, spacing=250e-9):
+    """A bench source whose corners force time points through the first 3 us after every strobe.
 
     The latch resolves over one to two microseconds, which the default step control crosses in
-    a few steps and can then resolve the wrong way; these sources touch nothing but a resistor.
+    a few steps and can then resolve the wrong way. One piecewise-linear source with a corner
+    every spacing costs far fewer steps than pulse trains, whose nanosecond edges each restart
+    the step control; it touches nothing but a resistor.
     """
-    lines = []
-    for index in range(points):
-        delay = first_strobe + (index + 0.5) * spacing
-        lines.append(f"vgrid{index} grid{index} 0 pulse(0 1 {delay:.9g} 1n 1n 1n {4 * TCLK:.9g})")
-        lines.append(f"rgrid{index} grid{index} 0 1meg")
-    return lines
+    corners = ["0 0"]
+    level = 0
+    strobe = first_strobe
+    while strobe < stop:
+        for index in range(points):
+            level = 1 - level
+            corners.append(f"{strobe + (index + 0.5) * spacing:.9g} {level}")
+        strobe += 4 * TCLK
+    rows = [" ".join(corners[start:start + 8]) for start in range(0, len(corners), 8)]
+    return ["vgrid grid 0 pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )", "rgrid grid 0 1meg"]
 
 
 def body(code, half, vdd, probe_amplitude):
@@ -116,7 +122,7 @@ def body(code, half, vdd, probe_amplitude):
         f"vramp ramp 0 {ramp}",
         # quadrature with the tone's fundamental, whose rising zero crossing is at the tone's edge
         f"bprobe 0 mic i=v(ramp)*cos(2*pi*{channel.TARGET_HZ:g}*(time-{start:.9g}))",
-    ] + strobe_grid(start + 2 * TCLK) + held(code, half, vdd) + channel.band_probe()
+    ] + strobe_grid(start + 2 * TCLK, sweep_end + PERIOD) + held(code, half, vdd) + channel.band_probe()
     return lines + cells(), (sweep_start, sweep_end)
 
 

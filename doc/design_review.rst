@@ -71,7 +71,8 @@ covering run belongs to later work, the row says so and the item stands in ``sig
      - IENV holds the envelope of the calibration tone after DONE, so every reset is a false wake.
      - serious
      - ``hold`` resets the peak detector while ``cal_en`` is high and 8 tone periods after it.
-     - ``calibrate`` prints ``ienv_done_na``, IENV 0.1 ms after DONE.
+     - ``calibrate`` prints ``ienv_after_done_na``, the peak of IENV from DONE to DONE + 10 ms
+       (A4 found that the first figure, read 0.1 ms after DONE, missed a later rise).
    * - R9
      - ``reach_high`` cannot fail at slow_cold, and at fast_hot fc(61) has little margin and no
        mismatch run.
@@ -130,7 +131,7 @@ over 30 samples at fast_hot; R10, code 23 at tt; R12, Q sigma of 6.0 % at slow_c
 are make targets of the corner closure and have not been run.
 
 Review of the circuit as first built
------------------------------------
+------------------------------------
 
 The first whole channel changed the plan in four places: the filter core is NMOS with its bodies
 at VSS instead of PMOS with wells tied to the sources, because the kit's PMOS leaves weak
@@ -151,7 +152,25 @@ A1 to A6 below are that review.
      - Severity
      - Fix
      - Covered by
-A1_ROW
+   * - A1
+     - The comparison's offset, referred to the band mean, exceeded the tone's response at the
+       strobe (0.05 to 0.2 of the mean), because band_b and the mean copy passed about ten
+       subthreshold pairs of 8 to 32 um2: sigma 9.8 % statically at slow_cold (30 samples, -16.5
+       to +25 %), and about 22 % with the tone running in two of seven calibrate samples, where a
+       pass ran to a rail and DONE rose with codes 13 and 32.
+     - blocking
+     - A 6-bit reference trim of unit diodes beside the mean's diode load, with the same array on
+       band_b (upper half on) so that both inputs see the same load and kickback. The logic
+       strobes at phases 2 and 6 of every tone period, steps the trim when both reads agree (the
+       step doubling up to 8 units while the moves keep one direction) in SETTLE and SEARCH, and
+       lets a period vote only when its two reads disagree, so the decision takes the sign of the
+       band's deviation at the strobe whatever the static offset. A 20/1 input pair and a NOR
+       latch behind equal inverters. The tone pair was raised to a band swing of 0.45 to 0.50 of
+       the mean.
+     - ``offset`` (rows ``cmp_offset_slow`` and ``cmp_offset_hot``, 30 samples, and
+       ``cmp_offset_tt``, which the planted comparator fault fails); ``make sound-case`` with
+       ``+offset``; ``make calibrate-mismatch``. The rows at slow_cold and fast_hot are not met in
+       every sample and stand in ``signoff/pending``.
    * - A2
      - In silence the rectifier passed the mismatch of its band and mean copies, which lay outside
        the mean tracker's loop, to the peak detector. Over 30 samples IENV read 0.004 to 4.8 nA at
@@ -205,4 +224,14 @@ A1_ROW
      - ``test_calibrate_decks_list_the_same_instances_in_the_same_order``; ``make
        calibrate-mismatch``.
 
-CHANGES_SINCE
+Changes since the review of the first circuit
+---------------------------------------------
+
+Closing these findings changed the architecture in five places. The comparison's reference is
+trimmed by the logic, which now strobes the comparator twice per tone period and has a six-bit
+trim output. The rectifier compares one band copy with one reference that a balance loop of its
+own sets, and no longer takes the comparator's mean copy. The class-A input sinks 120 nA and takes
+30 nA back at ``vin``. The output expander is a leaf of its own (``abc_filter_output``), so that
+the drawn core holds the log-domain core alone. ``hold`` stays high for 32 tone periods after
+``cal_en`` falls. These changes have not had an independent review; it stands in
+``signoff/pending``.

@@ -116,10 +116,19 @@ stepping method of the operating point failed, and ngspice's fallback transient 
 10 us, before the core had settled, with p1 and p2 near 0.5 V instead of 0.1 V. The cause is
 the split of the 96 um exponential devices into fingers, not the layout: the schematic fails the
 same way with the devices split into 4 or 8 fingers and converges with 2, while supply ramps of
-1 us to 200 us settle into the right state (p1 = 0.0996 V). The configuration now gives the
-fallback transient 10 ms (optran in the spice init lines), and the extracted core then reads
-Q = 3.994 and fc = 4067.3 Hz at code 24 in ac at tt (scratch copy of the tree, extracted core).
-A bench that still reaches its operating point only by the fallback says so in a note.
+1 us to 200 us settle into the right state (p1 = 0.0996 V).
+
+A 10 ms fallback transient (optran in the spice init lines) settled the core, but left the
+envelope's mean tracker far off: vm at 0.636 V against band_a at 0.420 V at tt, a mean copy of
+604 nA against a 24 nA band, which held through the whole offset transient and ran the
+reference trim to its end (offset bench at tt and slow_cold, extracted core). Options
+rshunt from 1e10 to 1e12, gmin 1e-12, more iterations, tighter tolerances, KLU and node sets on
+p1 and p2 alone all still failed from a cold start (scratch .op decks of the reach bench at tt).
+Node sets of every node from the solution of the same deck with the schematic core converged at
+once, with p1 = 0.118 V and vm equal to band_a. So every command bench now solves each deck first
+with the schematic core and starts the deck's own operating points from that solution, and a
+deck that still falls back to a transient operating point fails. ac at tt on the extracted core
+then gave Q = 3.979 and fc = 4094.1 Hz at code 24.
 
 ## MIM plate overlapped by its own metal4 strap
 
@@ -196,3 +205,39 @@ stands in signoff/pending.
 The balance loop's gain has -90 degrees at 10 Hz, where the loops sweep started, and the margin
 code refused it. Its sweep now starts at 1 mHz, below the loop's 0.02 Hz pole, and gives 69.6 to
 83.6 degrees over the three corners.
+
+## Kickback into an unequal trim array
+
+The first reference trim hung 63 unit diodes (about 4.5 pF of gates) on the mean input alone. At
+tt without mismatch the strobe then kicked band_b by -46 mV and mean by -15 mV, every decision
+read low even with the band 13 % above the reference, and the trim ran to its end (offset bench,
+schematic core). band_b now carries the same array with its upper half switched on, so both inputs
+see the same capacitance and kickback, and mid trim balances at every corner.
+
+## Comparator memory in the latch
+
+A ramp of the comparator alone at tt switched at +3.4 % rising and -4 % falling, because the NAND
+latch loaded outa and outb differently with its state. Equal inverters now isolate the StrongARM's
+outputs from a NOR latch, and the same ramp switched within one 0.5 % step.
+
+## Latch resolved by the time step
+
+With the comparator's inputs at the diode loads' subthreshold voltages the latch resolves over one
+to two microseconds, and at the default 2 us time step ngspice resolved decisions within 5 % of the
+threshold the wrong way. reltol = 1e-4 fixed it at 2.7 times the CPU time, and sources whose edges
+force time points through the first 3 us after each strobe fixed it at about 1.8 times; the benches
+with strobes use the latter.
+
+## Trim lagging the search
+
+In the behavioural bench (target 18.2 codes, offset 0.3 of the mean) a trim that moved one unit per
+tone period lagged the search, bit 4 got no informative vote and pass 1 ended at 15. The trim now
+doubles its step while its moves keep one direction (1, 2, 4, 8 units), and only periods whose
+two strobes disagree vote. Every case of offsets up to 0.2 of the mean then converged within
+0.81 % in that bench.
+
+## Short comparator input pair
+
+A 10/0.5 input pair gave a threshold sigma of about 3.5 mV at slow_cold (comparator alone, six
+seeds), about 11 % of the band mean, beyond the trim's range at three sigma. A 20/1 pair gave
+about 1.3 mV.
