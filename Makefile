@@ -44,7 +44,7 @@ sound-case:
 
 # corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about 15 minutes of cpu
 # a sample; SAMPLES=N runs the first N
-calibrate-mismatch: cosim
+calibrate-mismatch: cosim layout
 	mkdir -p build/closure
 	for corner in $(MISMATCH_CORNERS); do \
 	  signoff sim $(CLOSURE) calibrate --corner $$corner --samples $(SAMPLES) --out build/closure/calibrate_$$corner | tee build/closure/calibrate_$$corner.log; \
@@ -52,11 +52,11 @@ calibrate-mismatch: cosim
 	done
 
 # corner closure, outside CI: each block's shortest bench once at every crossing of the ranges
-crossings: cosim
+crossings: cosim layout
 	mkdir -p build/closure
-	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CLOSURE) $$bench --corner $$corner --samples 0 --out build/closure/$${bench}_$$corner | tee build/closure/$${bench}_$$corner.log; \
-	done; done
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CLOSURE) $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/closure/crossings_$$corner | tee build/closure/crossings_$$corner.log; \
+	done
 
 # everything from source, the tests, then every configuration in signoff/ and what stays open
 check: cosim layout test sound-case

@@ -14,6 +14,11 @@ RELEASE_MS = 0.5
 AFTER_DONE_MS = 10.0
 POWER_WINDOW_MS = 1.0
 
+# the logic's sequence in tone periods of 8 clocks, after one clock of start: settle, a pair of
+# passes of 6 bits of 8 periods, hold; each repeat adds a pair of passes
+SEQUENCE_CLOCKS = 1 + 8 * (32 + 2 * 6 * 8 + 32)
+PAIR_CLOCKS = 8 * 2 * 6 * 8
+
 # room for two repeats of the pass pair; the run stops AFTER_DONE_MS after DONE
 STOP_MS = float(os.environ.get("CALIBRATE_STOP_MS", "100"))
 
@@ -87,6 +92,15 @@ def ac(levels):
         channel.band_probe() + [".control", *channel.band_sweeps("calibrate_ac"), ".endc"]
 
 
+def repeats(t_done_ms):
+    """Repeats of the pass pair, from the time DONE rose after reset was released."""
+    clocks = (t_done_ms - RELEASE_MS) * 1e-3 * 32768
+    count = round((clocks - SEQUENCE_CLOCKS) / PAIR_CLOCKS)
+    if count < 0 or abs(clocks - SEQUENCE_CLOCKS - count * PAIR_CLOCKS) > 2:
+        raise SystemExit(f"done rose at {t_done_ms:.4f} ms, off the logic's sequence")
+    return count
+
+
 def main():
     if not LIBRARY.exists():
         raise SystemExit(f"{LIBRARY} is missing: run make cosim")
@@ -117,6 +131,7 @@ def main():
     print(f"code = {code}")
     print(f"half = {int(levels['half'])}")
     print(f"t_done_ms = {t_done_ms:.4f}")
+    print(f"repeats = {repeats(t_done_ms)}")
     print(f"ienv_after_done_na = {ienv_peak_na:.5f}")
 
 

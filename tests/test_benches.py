@@ -96,3 +96,15 @@ def test_calibrate_holds_the_setting_found():
     assert "vcode1_in code1_in 0 {0*vdd}" in lines
     assert "vhalf_in half_in 0 {1*vdd}" in lines
     assert "vtone_in tone_in 0 {0*vdd}" in lines
+
+
+def test_repeats_from_the_done_time():
+    import calibrate
+    # 39.566 ms is DONE without a repeat in the sign-off run; each repeat adds 23.4375 ms
+    assert calibrate.repeats(39.566) == 0
+    assert calibrate.repeats(39.566 + 23.4375) == 1
+    assert calibrate.repeats(39.566 + 2 * 23.4375) == 2
+    with pytest.raises(SystemExit):
+        calibrate.repeats(39.566 + 11.7)
+    with pytest.raises(SystemExit):
+        calibrate.repeats(20.0)

@@ -17,47 +17,74 @@ envelope current IENV, the 6-bit code and a done flag.
        |      |                  |                   |     ^
        |      |               abc_dac <-code, half   cmp   strobe
        |      |                  ^                   |     |
- CLK, RST_N --> abc_calibration (SystemVerilog) --> tone, strobe, cal_en, hold, half, CODE[5:0], DONE
+ CLK, RST_N --> abc_calibration (SystemVerilog) --> tone, strobe, cal_en, hold, trim, half, CODE[5:0], DONE
 ```
 
 The filter core is the pre-biased log-domain low-pass of the silicon-cochlea thesis (chapter "High-Q
 Low Power Wide Dynamic Range Log-Domain Filter Design"), synthesised from its state-space equations
 in subthreshold NMOS with two matched 30 pF MIM state capacitors. The calibration logic is
 phase-quadrature tuning: a square tone at CLK/8 enters MIC, and a successive approximation on the
-DAC places the zero crossing of the band current two clocks after the tone's rising edge.
+DAC places the zero crossing of the band current two clocks after the tone's rising edge. The
+comparator strobes twice per tone period, and the logic trims the reference diode of the comparison
+until the two reads of a period disagree, so the comparison's own offset drops out of the search.
+
+The core of the filter (abc_filter_core, 500.8 x 200.6 um) is drawn by a Magic script from the kit's
+device generators, with its exponential devices in common-centroid rows with dummies and its eight
+MIM units of the state capacitors in one common-centroid array. Every row of the channel
+simulates its extracted netlist; the other blocks are schematics.
 
 ## Results
 
-Figures of the last `signoff run signoff/channel.toml` of this version, on the schematic netlists
-of every block (no block is drawn yet, so nothing is extracted), over the corners tt (1.8 V, 27 C),
-slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot (ff, 1.95 V, 70 C, high MIM). The worst corner
-is named; mismatch rows use 30 fixed-seed samples. The verdict was SIGNOFF OPEN: every transistor
-row is met, and the rows of the channel model, the logic bench and the logic's flow stand in
-`signoff/pending` because those parts are not built yet.
+Figures of the `signoff run signoff/channel.toml` of this version in `.ci/run` on a clean clone
+(2026-12-20), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot
+(ff, 1.95 V, 70 C, high MIM). Every figure comes from the extracted layout of the filter core with
+the other blocks as schematics. The worst corner is named, and mismatch rows use 30 fixed-seed
+samples. The verdict was SIGNOFF OPEN: every row of the locked limits that has a bench is met, and
+what stays open is listed in `signoff/pending`, the rows of the channel model, the logic bench and
+the logic's flow (not built yet) and the project's two rows of the comparison's offset in mismatch.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Calibrated fc error, typical corner | -5 to 5 % | -0.20 % | tt | met, schematic |
-| Calibrated fc error, every corner | -5 to 5 % | -1.55 % | slow_cold | met, schematic |
-| Q at the code nearest 4.096 kHz | 3.2 to 4.8 | 3.78 | fast_hot | met, schematic (the specification asks for extracted) |
-| Dynamic range at 3 % THD | at least 45 dB | 46.0 dB | slow_cold | met, schematic (the specification asks for extracted) |
-| Q sigma over mean, mismatch | at most 8 % | 6.0 % | slow_cold | met, schematic |
-| fc at code 2, mismatch | at most 4096 Hz | 3134 Hz | slow_cold | met, schematic |
-| fc at code 61, mismatch | at least 4096 Hz | 6502 Hz | slow_cold | met, schematic |
-| fc at code 61, mismatch, fast and hot (own row) | at least 4096 Hz | 5179 Hz | fast_hot | met, schematic |
-| Envelope t90 after a 20 dB tone step | at most 3 ms | 1.07 ms | fast_hot | met, schematic |
-| Supply power after calibration | at most 1.5 uW | 0.86 uW | tt | met, schematic, without the logic's share |
-| Smallest loop phase margin | at least 45 deg | 54.4 deg | slow_cold | met, schematic |
-| Dynamic range, stretch | at least 55 dB | 46.0 dB | slow_cold | missed (stretch) |
-| Supply power, stretch | at most 0.8 uW | 0.86 uW | tt | missed (stretch) |
+| Calibrated fc error, typical corner | -5 to 5 % | -0.05 % | tt | met |
+| Calibrated fc error, every corner | -5 to 5 % | -0.72 % | slow_cold | met |
+| Q at the code nearest 4.096 kHz | 3.2 to 4.8 | 4.02 | slow_cold | met, extracted |
+| Dynamic range at 3 % THD | at least 45 dB | 46.13 dB | slow_cold | met, extracted, 1.13 dB of margin |
+| Q sigma over mean, mismatch | at most 8 % | 3.15 % | slow_cold | met |
+| fc at code 2, mismatch | at most 4096 Hz | 3040 Hz | slow_cold | met |
+| fc at code 61, mismatch | at least 4096 Hz | 6215 Hz | slow_cold | met |
+| fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4997 Hz | fast_hot | met |
+| Envelope t90 after a 20 dB tone step | at most 3 ms | 1.84 ms | fast_hot | met |
+| Supply power after calibration | at most 1.5 uW | 1.05 uW | tt | met, without the logic's share |
+| Smallest loop phase margin | at least 45 deg | 61.0 deg | slow_cold | met |
+| Comparison offset, mismatch (project rows) | at most 3 % | 4.13 %, 5.28 % | slow_cold, fast_hot | missed in 5 and 10 of 30 samples (listed) |
+| Comparison offset, typical (project row) | at most 3 % | 1.63 % | tt | met |
+| IENV in silence, mismatch (project rows) | at most 0.1026 nA, 0.1842 nA | 0.0206 nA, 0.0964 nA | slow_cold, fast_hot | met |
+| Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1558, 0.1026, 0.1842 nA | 0.105, 0.050, 0.164 nA | tt, slow_cold, fast_hot | met |
+| Dynamic range, stretch | at least 55 dB | 46.13 dB | slow_cold | missed (stretch) |
+| Supply power, stretch | at most 0.8 uW | 1.05 uW | tt | missed (stretch) |
 | Model gain error | at most 1 dB | none | | pending: no model yet |
 | Logic bench and reset test | 0 failures | none | | pending: no logic bench yet |
 | Logic flow: routing and slack | no violation, no negative slack | none | | pending: no flow yet |
 
-The calibration took the DAC to code 23 plus the half unit at tt, 18 plus half at slow_cold and 34 at
-fast_hot, and raised DONE 33.7 ms after the supply ramp began (reset released at 0.5 ms). The
-dynamic range takes its noise from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient; after calibration nothing in the channel is clocked.
+The limits of the IENV rows are half of the weak tone's IENV of the envelope bench at that corner
+(the tone 30 dB below its 3 % THD amplitude), as `signoff/channel.toml` states. After this run
+the limits at tt and fast_hot were tightened to the weak tone of the extracted core (0.1665 to
+0.1558 nA and 0.1927 to 0.1842 nA), which the figures above meet. The calibration set
+code 24 at tt, 19 plus the half unit at slow_cold and 35 at fast_hot, and raised DONE 39.57 ms after
+the supply ramp began (reset released at 0.5 ms). The dynamic range takes its noise from .noise,
+because ngspice has no periodic noise analysis and its devices are silent in transient; after
+calibration nothing in the channel is clocked. At the trough of the 3 % THD tone the MIC pole lies
+at 20.1 fc or more (slow_cold).
+
+The drawn core passes its own `signoff run signoff/abc_filter_core.toml` with SIGNOFF PASS: no DRC
+error in KLayout or Magic, LVS matched by netgen, and Q of the core alone between 3.56 and 4.20 over
+30 samples at each corner. The corner closure (`make crossings`, `make calibrate-mismatch`) is
+recorded in `doc/closure.md`.
+
+CI took 84 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME), against an aim of
+30 minutes: the two offset rows run 60 transients of about 4.5 minutes of CPU each, and calibrate
+takes about 25 minutes of CPU per corner. That overrun stands in `signoff/pending`, and so does
+the one row that the crossings missed, the rectifier's balance loop at ss, 1.95 V, 0 C.
 
 ## Use
 
@@ -66,11 +93,17 @@ the channel once at the typical corner, without mismatch, and prints its figures
 
     make channel
 
-The second builds everything from source, runs the tests of the measurement code, runs `signoff
+The second builds everything from source (the logic's d_cosim library and the layout of the
+core), runs the tests of the measurement code and the behavioural calibration case, runs `signoff
 run` on every configuration in `signoff/` and prints `signoff/pending`; `.ci/run` calls it after it
 has installed the Python packages:
 
     make check
+
+Two more targets run the corner closure outside CI and take hours: `make crossings` runs the
+shortest bench of each block once at every crossing of the supply, temperature, process and MIM
+ranges, and `make calibrate-mismatch` runs calibrate with 30 fixed-seed samples at slow_cold and at
+fast_hot (`SAMPLES=N` runs the first N).
 
 `signoff` is the project's sign-off command and a tool the project needs; it is installed on the
 machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
@@ -89,6 +122,7 @@ reason.
 | IENV | out | envelope current, sourced, compliance 0 to VDD - 0.4 V, valid when DONE is high |
 | CODE[5:0], DONE | out | calibrated DAC code and done flag |
 
-The circuits are hand-written SPICE in `spice/`, one block a file. The benches are in `benches/`,
-the calibration logic and its d_cosim wrapper in `rtl/`, the project's tests in `tests/`, and the
-design review and design notes in `doc/`.
+The circuits are hand-written SPICE in `spice/`, one block a file, and the layout script of the
+core is in `layout/`. The benches are in `benches/`, the calibration logic and its d_cosim wrapper
+in `rtl/`, the project's tests in `tests/` (planted faults in `tests/faults/`), the closure
+configuration in `closure/`, and the design review, design notes and closure records in `doc/`.

@@ -224,9 +224,11 @@ outputs from a NOR latch, and the same ramp switched within one 0.5 % step.
 
 With the comparator's inputs at the diode loads' subthreshold voltages the latch resolves over one
 to two microseconds, and at the default 2 us time step ngspice resolved decisions within 5 % of the
-threshold the wrong way. reltol = 1e-4 fixed it at 2.7 times the CPU time, and sources whose edges
-force time points through the first 3 us after each strobe fixed it at about 1.8 times; the benches
-with strobes use the latter.
+threshold the wrong way. reltol = 1e-4 fixed it at 2.7 times the CPU time, and twelve pulse sources whose edges
+force time points through the first 3 us after each strobe fixed it at about 1.8 times. One
+piecewise-linear source with a corner every 250 ns over the same windows gave the same offset
+(1.6304 % at tt on the extracted core) in 252 s of transient against 336 s for the pulses, whose
+nanosecond edges each restart the step control, so the benches with strobes use it.
 
 ## Trim lagging the search
 
@@ -241,3 +243,25 @@ two strobes disagree vote. Every case of offsets up to 0.2 of the mean then conv
 A 10/0.5 input pair gave a threshold sigma of about 3.5 mV at slow_cold (comparator alone, six
 seeds), about 11 % of the band mean, beyond the trim's range at three sigma. A 20/1 pair gave
 about 1.3 mV.
+
+## Balance loop at the high supply and cold
+
+make crossings found the rectifier's balance loop with 30.5 degrees of phase margin at ss, 1.95 V,
+0 C, crossing unity at 340 to 470 Hz, against 69.5 degrees and about 210 Hz at slow_cold (ss,
+1.5 V, 0 C). The higher supply roughly doubles the loop gain and moves the crossing towards the
+loop's second pole. It is not mended in this version and stands in the pending list; a larger
+balance capacitor or a smaller charge copy lowers the crossing.
+
+## Comparison offset above 3 % in some mismatch samples
+
+The offset rows hold the comparison, as the search sees it with the tone running, at 3 % of the
+band mean in every sample. Four designs were tried on the way (the entries above): a trim array on
+the mean input alone, which the strobe's kickback defeated; mirrored arrays with a PMOS-input
+StrongARM, whose decisions came out inverted and erratic; an NMOS 10/0.5 input pair, whose
+threshold sigma of about 11 % of the mean lay beyond the trim's range; and the present 20/1 pair
+with mirrored arrays, a NOR latch and the accelerating trim. In the sign-off run of this version
+(extracted core, 30 samples) the present design gave 1.34 to 4.13 % at slow_cold, 5 samples above
+3 %, and 0.81 to 5.28 % at fast_hot, 10 above; at tt without mismatch 1.63 %. The residual comes
+from the trim still stepping two to three units as the read pass crosses the mean, so some periods
+do not vote, and from the mean copy's ripple in quadrature, about 1.7 % at tt. The rows stand in
+the pending list.
