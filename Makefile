@@ -42,7 +42,7 @@ sound-case:
 	iverilog -g2012 -o build/sound_case.vvp tests/cases/sound_during_calibration/tb_channel.sv rtl/abc_calibration.sv
 	vvp -n build/sound_case.vvp +target=23.3 +sound=0.25 +df_start=43 +df_count=1 +phases=8
 
-# corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about 15 minutes of cpu
+# corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about 25 minutes of cpu
 # a sample; SAMPLES=N runs the first N
 calibrate-mismatch: cosim layout
 	mkdir -p build/closure

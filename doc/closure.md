@@ -1,0 +1,67 @@
+# Corner closure
+
+The corner closure runs each block's shortest bench at the crossings of the specification's ranges,
+and calibrate with fixed-seed mismatch at the two extremes. Both are make targets outside CI, on
+the configuration `closure/channel.toml`, which adds the crossing corners and a mismatch row for
+calibrate to `signoff/channel.toml`. Every figure below comes from the extracted filter core with
+the other blocks as schematics.
+
+## Crossings
+
+`make crossings` at the commit that added this record. The corners pair the transistor corner with
+the other end of the supply or the MIM range: fast_hot_low_supply (ff, 1.5 V, 70 C),
+slow_cold_high_supply (ss, 1.95 V, 0 C), slow_hot_high_mim (ss, 1.5 V, 70 C, high MIM and
+resistance) and fast_cold_low_mim (ff, 1.95 V, 0 C, low MIM and resistance).
+
+The four corners were run as four `signoff sim` calls side by side, the commands that the target
+runs one after another, on 2026-12-20.
+
+| Corner | fc(2), fc(61) | Smallest loop margin | IENV in silence | Comparison offset (code) |
+|---|---|---|---|---|
+| fast_hot_low_supply | 2124.5 Hz, 5484.6 Hz | 63.6 deg (mean) | 0.0605 nA | 1.16 % (36) |
+| slow_cold_high_supply | 2871.8 Hz, 7406.9 Hz | 30.5 deg (balance), missed | 0.0223 nA | 1.08 % (18 + half) |
+| slow_hot_high_mim | 1892.7 Hz, 4896.9 Hz | 65.4 deg (mean) | 0.0708 nA | 0.71 % (44) |
+| fast_cold_low_mim | 3244.7 Hz, 8359.1 Hz | 60.7 deg (mean) | 0.0262 nA | 1.81 % (12 + half) |
+
+The DAC reaches 4.096 kHz at every crossing, with fc(2) at most 3245 Hz and fc(61) at least
+4897 Hz, the silence floor stays below the lowest limit of its rows (0.1026 nA), and the
+comparison's offset without mismatch stays below 3 %.
+
+One row is missed. At ss, 1.95 V, 0 C the rectifier's balance loop crosses unity at 340 to 470 Hz
+with 30.5 to 44.3 degrees of margin over the six operating points, where it has 69.5 degrees or
+more at the three sign-off corners (about 210 Hz at slow_cold). The higher supply raises the loop's
+gain about twofold and moves the crossing towards the loop's second pole. The loop is not mended in
+this version: the case stands in `signoff/pending` (crossing_balance_margin), and its fix (a larger
+balance capacitor or a smaller charge copy) needs the envelope's rows to be run again.
+
+## Calibration in mismatch
+
+`make calibrate-mismatch SAMPLES=2` on 2026-12-20, the first 2 of the 30 fixed-seed samples at
+each corner, run as two `signoff sim` calls side by side. The whole circuit starts from a VDD ramp
+with its logic in d_cosim, and the .ac of the setting found runs on the same chip (the same cells
+in the same order). Each sample takes about 25 minutes of CPU, so the full 30 at both corners were
+not run in this version and stand in `signoff/pending`. The tables were printed by
+`benches/summarise.py` from the run folders.
+
+At slow_cold:
+
+| Sample | fc_err_pct | code | half | repeats | t_done_ms | Status |
+|---|---|---|---|---|---|---|
+| 1 | -0.9374 | 24 | 1 | 0 | 39.566 | met |
+| 2 | -0.3303 | 24 | 0 | 0 | 39.566 | met |
+
+0 of 2 samples missed
+
+At fast_hot:
+
+| Sample | fc_err_pct | code | half | repeats | t_done_ms | Status |
+|---|---|---|---|---|---|---|
+| 1 | 0.0815 | 40 | 1 | 0 | 39.566 | met |
+| 2 | -0.1139 | 39 | 1 | 0 | 39.566 | met |
+
+0 of 2 samples missed
+
+No sample repeated its pass pair, and DONE rose at 39.566 ms in each. The runs without mismatch of
+the same targets gave -0.72 % (code 19 and the half unit) at slow_cold and +0.18 % (code 35) at
+fast_hot. The peak IENV from DONE to DONE + 10 ms was 0.061 and 0.065 nA in the slow_cold samples
+and 0.151 and 0.177 nA in the fast_hot samples, below the rows' limits at those corners.
