@@ -1,4 +1,4 @@
-"""Phase margins of the loops that benches/loops.sp opened with Tian probes."""
+"""Phase margins of every local loop, opened by Tian probes in the decks of loops_deck, one deck an operating point."""
 
 import math
 import re

@@ -94,7 +94,7 @@ the mean, and ``calibrate`` converged at all three corners in the sign-off run o
 
 ## Reach measuring code 63 instead of 61
 
-benches/reach.sp set code 2 as bit 1 alone, then raised bits 0, 2, 3, 4 and 5 for code 61 but never
+The reach deck set code 2 as bit 1 alone, then raised bits 0, 2, 3, 4 and 5 for code 61 but never
 cleared bit 1, so its second figure was fc at code 63. Over the reference's units that is 95/93 of
 fc(61), 2.2 % high. The .ac of the channel at code 61 through the ac bench's own code path, at tt
 on the schematic (scratch run in a copy of that bench's folder), gave 6662.6 Hz from the band
