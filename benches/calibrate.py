@@ -8,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
 
-LIBRARY = channel.ROOT / "build/cosim/abc_calibration_cosim.so"
 OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 RELEASE_MS = 0.5
 AFTER_DONE_MS = 10.0
@@ -102,11 +101,7 @@ def repeats(t_done_ms):
 
 
 def main():
-    if not LIBRARY.exists():
-        raise SystemExit(f"{LIBRARY} is missing: run make cosim")
-    link = channel.folder() / LIBRARY.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(LIBRARY)
+    channel.link_logic()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
     text = channel.run("calibrate_tran.sp", transient(vdd), minutes=40, start=False)

@@ -53,6 +53,18 @@ def fixed_controls(code, half=0, tone=0, strobe=0, cal_en=0, hold=0, trim=32):
     return lines
 
 
+LOGIC_LIBRARY = ROOT / "build/cosim/abc_calibration_cosim.so"
+
+
+def link_logic():
+    """The logic's d_cosim library, linked into the run folder where the decks name it."""
+    if not LOGIC_LIBRARY.exists():
+        raise SystemExit(f"{LOGIC_LIBRARY} is missing: run make cosim")
+    link = folder() / LOGIC_LIBRARY.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(LOGIC_LIBRARY)
+
+
 def channel_instance():
     return [f"xchan {PINS.replace('vss', '0')} abc_channel"]
 

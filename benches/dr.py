@@ -1,10 +1,7 @@
 """Dynamic range: band current at fc at 3% THD over the quiet output noise from .noise."""
 
-import math
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
@@ -38,19 +35,7 @@ def noise(code):
 
 def pole_frequency(freq, impedance):
     """Frequency at which a node impedance has turned by 45 degrees from its DC phase."""
-    freq = np.asarray(freq, dtype=float)
-    impedance = np.asarray(impedance, dtype=complex)
-    if len(freq) < 3 or len(freq) != len(impedance):
-        raise ValueError("too few or unequal ac points")
-    phase = np.degrees(np.unwrap(np.angle(impedance)))
-    # a real impedance has a DC phase of 0 or 180 degrees; snap to it, as fc_and_q does
-    phase -= 180.0 * round(phase[0] / 180.0)
-    below = np.nonzero(phase <= -45.0)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise ValueError(f"the impedance never turns by 45 degrees (at most {-phase.min():.1f})")
-    k = below[0]
-    fraction = (-45.0 - phase[k - 1]) / (phase[k] - phase[k - 1])
-    return math.exp(math.log(freq[k - 1]) + fraction * math.log(freq[k] / freq[k - 1]))
+    return measure.phase_crossing(freq, impedance, -45.0)[0]
 
 
 def mic_pole(code, amplitude):

@@ -75,24 +75,31 @@ def _log_interp(f, f_low, f_high, y_low, y_high):
     return y_low + fraction * (y_high - y_low)
 
 
-def fc_and_q(freq, h):
-    """Centre frequency at -90 deg from the DC phase, and |H(fc)|/|H(DC)|."""
+def phase_crossing(freq, h, degrees):
+    """Frequency at which h has turned by degrees (negative: a lag) from its DC phase, and the
+    index of the first point at or past it."""
     freq = np.asarray(freq, dtype=float)
     h = np.asarray(h, dtype=complex)
     if len(freq) < 3 or len(freq) != len(h):
         raise ValueError("too few or unequal ac points")
 
     # a real network has a DC phase of 0 or 180 deg; snap to it, since the lowest point
-    # already lags by a fraction of a degree and that would shift fc
+    # already lags by a fraction of a degree and that would shift the crossing
     phase = np.degrees(np.unwrap(np.angle(h)))
     phase -= 180.0 * round(phase[0] / 180.0)
-    below = np.nonzero(phase <= -90.0)[0]
-    if len(below) == 0:
-        raise ValueError(f"phase never reaches -90 deg (lowest {phase.min():.1f} deg)")
+    below = np.nonzero(phase <= degrees)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError(f"phase never turns to {degrees:g} deg (lowest {phase.min():.1f} deg)")
     k = below[0]
+    fraction = (degrees - phase[k - 1]) / (phase[k] - phase[k - 1])
+    return math.exp(math.log(freq[k - 1]) + fraction * math.log(freq[k] / freq[k - 1])), k
 
-    fraction = (-90.0 - phase[k - 1]) / (phase[k] - phase[k - 1])
-    fc = math.exp(math.log(freq[k - 1]) + fraction * math.log(freq[k] / freq[k - 1]))
+
+def fc_and_q(freq, h):
+    """Centre frequency at -90 deg from the DC phase, and |H(fc)|/|H(DC)|."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    fc, k = phase_crossing(freq, h, -90.0)
 
     # |H| peaks too sharply for linear interpolation; 1/H of a biquad is quadratic in f,
     # so fit that through three points around fc instead

@@ -32,7 +32,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
 
-LIBRARY = channel.ROOT / "build/cosim/abc_calibration_cosim.so"
 LOGIC_OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 HELD = [f"code{bit}" for bit in range(6)] + ["half"]
 DRIVEN = ["tone", "strobe", "cal_en", "hold"] + [f"trim{bit}" for bit in range(6)]
@@ -228,11 +227,7 @@ def vote_offset(votes, sweep_min=SWEEP_MIN):
 
 
 def main():
-    if not LIBRARY.exists():
-        raise SystemExit(f"{LIBRARY} is missing: run make cosim")
-    link = channel.folder() / LIBRARY.name
-    link.unlink(missing_ok=True)
-    link.symlink_to(LIBRARY)
+    channel.link_logic()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     head = channel.includes() + channel.surroundings()
 

@@ -108,3 +108,18 @@ def test_repeats_from_the_done_time():
         calibrate.repeats(39.566 + 11.7)
     with pytest.raises(SystemExit):
         calibrate.repeats(20.0)
+
+
+def test_link_logic_links_the_library_and_fails_without_it(tmp_path, monkeypatch):
+    library = tmp_path / "build" / "abc_calibration_cosim.so"
+    library.parent.mkdir()
+    run = tmp_path / "run"
+    run.mkdir()
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setattr(channel, "LOGIC_LIBRARY", library)
+    with pytest.raises(SystemExit):
+        channel.link_logic()
+    library.write_text("")
+    channel.link_logic()
+    channel.link_logic()
+    assert (run / library.name).resolve() == library.resolve()
