@@ -66,3 +66,8 @@ check: cosim layout test sound-case
 
 clean:
 	rm -rf build
+
+# the logic through the kit's OpenROAD flow, then its slack at slow and fast and its power after DONE
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow --samples 0

@@ -9,9 +9,14 @@ import channel
 import measure
 
 OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
+TRACE = "code5 code4 code3 code2 code1 code0 half cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 RELEASE_MS = 0.5
 AFTER_DONE_MS = 10.0
 POWER_WINDOW_MS = 1.0
+
+# the logic after DONE with its clock gated, which the transient holds in d_cosim at no power: the
+# flow bench's report_power gave 2.57 nW at tt, and its row logic_power holds it under this bound
+LOGIC_POWER_UW = 0.003
 
 # the logic's sequence in tone periods of 8 clocks, after one clock of start: settle, a pair of
 # passes of 6 bits of 8 periods, hold; each repeat adds a pair of passes
@@ -82,6 +87,11 @@ def transient(vdd):
         "let t_find = t_end - 1u",
         *(f"meas tran {name}_end find v({name}) at=$&t_find" for name in OUTPUTS.split()),
         "rusage totiter traniter trantime",
+        # a trace on the 2 us grid for the datasheet, written last since linearize changes the plot
+        "linearize v(done) v(ienv) " + " ".join(f"v({name})" for name in TRACE.split()),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata calibrate_trace.txt v(done) v(ienv) " + " ".join(f"v({name})" for name in TRACE.split()),
         ".endc",
     ]
 
@@ -113,7 +123,7 @@ def main():
     if after_ms < AFTER_DONE_MS * 0.99:
         raise SystemExit(f"the run ended {after_ms:.2f} ms after done, short of {AFTER_DONE_MS} ms")
     code = sum(levels[f"code{bit}"] << bit for bit in range(6))
-    power_uw = -channel.value(text, "idd") * vdd * 1e6
+    channel_power_uw = -channel.value(text, "idd") * vdd * 1e6
     ienv_peak_na = channel.value(text, "ienv_peak") / channel.IENV_LOAD_OHM * 1e9
 
     # the same cells in the same order, so that a mismatch sample is the same chip here
@@ -122,7 +132,8 @@ def main():
 
     print(f"fc_err_pct = {100 * (fc - channel.TARGET_HZ) / channel.TARGET_HZ:.4f}")
     print(f"fc_hz = {fc:.2f}")
-    print(f"power_uw = {power_uw:.5f}")
+    print(f"power_uw = {channel_power_uw + LOGIC_POWER_UW:.5f}")
+    print(f"power_channel_uw = {channel_power_uw:.5f}")
     print(f"code = {code}")
     print(f"half = {int(levels['half'])}")
     print(f"t_done_ms = {t_done_ms:.4f}")
