@@ -151,7 +151,10 @@ xmr0c nr pcas rm0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 xmqp trim_out pos vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmqn trim_out neg qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmqns qn nst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two units, about 20 pF: one alone left 30 degrees at ss, 1.95 v, 0 c, where the higher supply
+* doubles the copies' gain
 xct trim_out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xct2 trim_out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * peak detector
 xhold vdd vss hold pref nrel vp peak follow abc_envelope_peak

@@ -27,12 +27,13 @@ The DAC reaches 4.096 kHz at every crossing, with fc(2) at most 3245 Hz and fc(6
 4897 Hz, the silence floor stays below the lowest limit of its rows (0.1026 nA), and the
 comparison's offset without mismatch stays below 3 %.
 
-One row is missed. At ss, 1.95 V, 0 C the rectifier's balance loop crosses unity at 340 to 470 Hz
-with 30.5 to 44.3 degrees of margin over the six operating points, where it has 69.5 degrees or
-more at the three sign-off corners (about 210 Hz at slow_cold). The higher supply raises the loop's
-gain about twofold and moves the crossing towards the loop's second pole. The loop is not mended in
-this version: the case stands in `signoff/pending` (crossing_balance_margin), and its fix (a larger
-balance capacitor or a smaller charge copy) needs the envelope's rows to be run again.
+One row was missed. At ss, 1.95 V, 0 C the rectifier's balance loop crossed unity at 340 to
+470 Hz with 30.5 to 44.3 degrees of margin over the six operating points, where it had 69.5
+degrees or more at the three sign-off corners (about 210 Hz at slow_cold). The higher supply
+raises the loop's gain about twofold and moves the crossing towards the loop's second pole. The
+balance capacitor now has two units, and loops gave 56.0 degrees at that crossing on 2026-12-21
+(`signoff sim closure/channel.toml loops --corner slow_cold_high_supply`). The case is kept as the
+row stability_high_supply_cold of `signoff/crossing.toml`, which CI runs.
 
 ## Calibration in mismatch
 

@@ -248,9 +248,14 @@ about 1.3 mV.
 
 make crossings found the rectifier's balance loop with 30.5 degrees of phase margin at ss, 1.95 V,
 0 C, crossing unity at 340 to 470 Hz, against 69.5 degrees and about 210 Hz at slow_cold (ss,
-1.5 V, 0 C). The higher supply roughly doubles the loop gain and moves the crossing towards the
-loop's second pole. It is not mended in this version and stands in the pending list; a larger
-balance capacitor or a smaller charge copy lowers the crossing.
+1.5 V, 0 C). The higher supply roughly doubles the gain of the small half-wave copies and moves
+the crossing towards the loop's second pole. The balance capacitor now has two 70 x 70 um units
+(about 20 pF), which halves the crossing: 56.0 degrees at that crossing and 84.7 degrees at tt
+(loops, 2026-12-21). t90 and the silence floor hardly moved (1.12 ms at slow_cold, 0.0944 nA
+worst of 30 samples at fast_hot), but the envelope bench's weak-tone IENV fell by 5 to 27 %
+(0.1565 nA at slow_cold), because that figure is read 4 ms after the tone starts, still on the
+decay of the start-up peak, and the slower loop lowers that peak. The IENV rows take their limits
+from it, so their limits were tightened to half of the new readings.
 
 ## Comparison offset above 3 % in some mismatch samples
 
@@ -265,3 +270,25 @@ with mirrored arrays, a NOR latch and the accelerating trim. In the sign-off run
 from the trim still stepping two to three units as the read pass crosses the mean, so some periods
 do not vote, and from the mean copy's ripple in quadrature, about 1.7 % at tt. The rows stand in
 the pending list.
+
+## Channel model off by 0.68 dB above fc
+
+The first model bench at tt placed the model's fc at the -90 degree point and took its Q from
+|H(fc)| over |H(100 Hz)|. The model then read 0.68 dB low at sqrt2 fc and 0.53 dB low at 2 fc.
+The input and band nodes add phase lag, which puts the -90 degree point 1.4 % below the
+resonator's own f0, and the gain at 100 Hz lies about 3 % below the in-band gain. The model now
+has one far pole, and the bench fits the gain and that pole on a grid around fc while it holds the
+-90 degree point and |H(fc)|, then fits the DAC law on f0. The model bench then gave 0.115 dB at tt.
+
+## Tone current read from a fallback operating point
+
+A model deck took the operating point with the tone high, altered the tone's source and took it
+again. The second operating point fell back to a transient one and read 17.8 nA for the sourcing
+half. With one deck for each tone state the halves read 33.4 and 33.0 nA at tt.
+
+## Reset removal after the clock tree
+
+In the flow's repair after the clock tree, 63 endpoints missed hold, worst -3.067 ns at the reset
+pin of code[0], because rst_n is timed from an input delay of 0 against about 0.4 ns of tree
+latency. The repair inserted four hold buffers, and the STA of the routed netlist then gave a
+worst hold slack of 0.198 ns at ff_n40C_1v95 and 0.802 ns at ss_n40C_1v40.
