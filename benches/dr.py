@@ -1,5 +1,6 @@
 """Dynamic range: band current at fc at 3% THD over the quiet output noise from .noise."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -8,12 +9,17 @@ import channel
 import measure
 
 
+EXPANDER = "@m.xchan.xfilter.xoutput.xmx.msky130_fd_pr__nfet_01v8"
+
+
 def noise(code):
-    """Band current noise density: .noise at the band_a node over that node's transimpedance."""
+    """Integrated band current noise, from .noise at the band_a node over that node's
+    transimpedance, and the output expander's gm UT / ID at the quiescent point."""
     lines = channel.includes() + channel.surroundings() + channel.fixed_controls(code) + channel.channel_instance() + [
         "itest 0 xchan.band_a dc 0 ac 0",
         ".control",
         "op",
+        f"print {EXPANDER}[gm] {EXPANDER}[id]",
         "noise v(xchan.band_a) imic dec 40 50 25k",
         "setplot noise1",
         "set wr_singlescale",
@@ -25,12 +31,14 @@ def noise(code):
         "wrdata dr_impedance.txt v(xchan.band_a)",
         ".endc",
     ]
-    channel.run("dr_noise.sp", lines)
+    text = channel.run("dr_noise.sp", lines)
+    expander = measure.gm_ut_per_id(channel.value(text, f"{EXPANDER}[gm]"), channel.value(text, f"{EXPANDER}[id]"),
+                                    float(os.environ.get("SIGNOFF_TEMP", "27")))
     spectrum = measure.read_wrdata(channel.folder() / "dr_noise.txt")
     impedance = measure.read_wrdata(channel.folder() / "dr_impedance.txt")
     density = measure.current_density(spectrum["frequency"], spectrum["onoise_spectrum"],
                                       impedance["frequency"], impedance["v(xchan.band_a)"])
-    return measure.integrated_noise(spectrum["frequency"], density)
+    return measure.integrated_noise(spectrum["frequency"], density), expander
 
 
 def pole_frequency(freq, impedance):
@@ -60,7 +68,7 @@ def mic_pole(code, amplitude):
 def main():
     code, (fc, _) = channel.nearest_code("dr")
     amplitude, distortion = channel.thd_amplitude("dr", code, fc)
-    noise_rms = noise(code)
+    noise_rms, expander = noise(code)
     pole, trough = mic_pole(code, amplitude)
     print(f"dr_db = {measure.dr_db(distortion.rms, noise_rms):.3f}")
     print(f"signal_rms_na = {distortion.rms * 1e9:.5f}")
@@ -71,6 +79,7 @@ def main():
     print(f"fc_hz = {fc:.2f}")
     print(f"mic_pole_over_fc = {pole / fc:.3f}")
     print(f"mic_trough_na = {trough * 1e9:.3f}")
+    print(f"expander_gm_ut_per_id = {expander:.4f}")
 
 
 if __name__ == "__main__":

@@ -184,6 +184,14 @@ def dr_db(signal_rms, noise_rms):
     return 20.0 * math.log10(signal_rms / noise_rms)
 
 
+def gm_ut_per_id(gm, drain_current, temp_c):
+    """gm UT / ID of a device from its operating point; 1/n in weak inversion, falling above it."""
+    if not gm > 0.0 or drain_current == 0.0:
+        raise ValueError(f"gm {gm} must be positive and the drain current {drain_current} non-zero")
+    thermal_voltage = 1.380649e-23 * (temp_c + 273.15) / 1.602176634e-19
+    return gm * thermal_voltage / abs(drain_current)
+
+
 def t90(time, wave, t_step, final_window):
     """Time from t_step until the wave first covers 90% of its step to the final mean."""
     # a falling step works the same way: the target is crossed from above

@@ -268,3 +268,23 @@ def test_node_current_refuses_other_sweeps_and_a_zero_impedance():
         measure.node_current(freq, np.ones(5), freq[:4], np.ones(4))
     with pytest.raises(ValueError):
         measure.node_current(freq, np.ones(5), freq, np.array([1, 1, 0, 1, 1]))
+
+
+def test_gm_ut_per_id_weak_inversion():
+    thermal_voltage = 1.380649e-23 * 300.15 / 1.602176634e-19
+    drain_current = 20e-9
+    gm = drain_current / (1.3 * thermal_voltage)
+    assert measure.gm_ut_per_id(gm, drain_current, 27.0) == pytest.approx(1 / 1.3, rel=1e-6)
+    assert measure.gm_ut_per_id(gm, -drain_current, 27.0) == pytest.approx(1 / 1.3, rel=1e-6)
+    assert measure.gm_ut_per_id(gm / 2, drain_current, 27.0) == pytest.approx(0.5 / 1.3, rel=1e-6)
+    # the same gm reads lower when cold, since UT falls with temperature
+    assert measure.gm_ut_per_id(gm, drain_current, 0.0) < measure.gm_ut_per_id(gm, drain_current, 27.0)
+
+
+def test_gm_ut_per_id_refuses_a_dead_device():
+    with pytest.raises(ValueError):
+        measure.gm_ut_per_id(1e-9, 0.0, 27.0)
+    with pytest.raises(ValueError):
+        measure.gm_ut_per_id(0.0, 1e-9, 27.0)
+    with pytest.raises(ValueError):
+        measure.gm_ut_per_id(float("nan"), 1e-9, 27.0)

@@ -197,8 +197,9 @@ UT ln(ratio Ir / Ib), so the shot noise of its two bias currents reaches the ban
 relative noise one to one, and at 5 nA per branch that alone is about 35 pA rms over 100 Hz to
 20 kHz at a 22 nA band, against about 60 pA of the whole channel today. Below the core's noise it
 needs about 50 nA per branch, 100 nA more supply, for the 0.5 dB that the ideal source gave. The
-expander stays as it was, dr keeps its limit with 1.37 dB of margin at slow_cold, and the part
-stands in signoff/pending.
+expander stays as it was and dr keeps its limit. The dr bench now prints the expander's gm UT / ID
+at the quiescent point (0.598 at slow_cold), and the project's row expander_weak_inversion (at
+least 0.70) stands unmet in signoff/pending.
 
 ## Integrator loop refused by the margin check
 
