@@ -8,7 +8,7 @@ CROSSING_CORNERS := fast_hot_low_supply slow_cold_high_supply slow_hot_high_mim 
 CROSSING_BENCHES := reach loops silence offset
 SAMPLES := 30
 
-.PHONY: all cosim layout test check channel signoff sound-case calibrate-mismatch crossings clean
+.PHONY: all cosim layout test check channel signoff sound-case sound-case-analytic calibrate-mismatch crossings clean flow
 
 all: cosim
 
@@ -35,9 +35,15 @@ channel: cosim layout
 signoff: cosim
 	signoff run $(CONFIG)
 
+# outside CI: calibrate at tt with a steady tone at fc 20 dB below the calibration tone, about 25
+# minutes of cpu and more with repeats
+sound-case: cosim layout
+	mkdir -p build/closure
+	CALIBRATE_SOUND=1 signoff sim $(CONFIG) calibrate --corner tt --samples 0 --out build/closure/sound_case_tt | tee build/closure/sound_case_tt.log
+
 # a steady sound 43 Hz above the tone during calibration, logic and a behavioural channel only;
-# it still misses (the pending list carries it), so it prints its errors and gates nothing
-sound-case:
+# it prints its errors and gates nothing
+sound-case-analytic:
 	mkdir -p build
 	iverilog -g2012 -o build/sound_case.vvp tests/cases/sound_during_calibration/tb_channel.sv rtl/abc_calibration.sv rtl/abc_clock_gate.sv
 	vvp -n build/sound_case.vvp +target=23.3 +sound=0.25 +df_start=43 +df_count=1 +phases=8
@@ -59,7 +65,7 @@ crossings: cosim layout
 	done
 
 # everything from source, the tests, then every configuration in signoff/ and what stays open
-check: cosim layout test sound-case
+check: cosim layout test sound-case-analytic
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -68,6 +74,5 @@ clean:
 	rm -rf build
 
 # the logic through the kit's OpenROAD flow, then its slack at slow and fast and its power after DONE
-.PHONY: flow
 flow:
 	signoff sim $(CONFIG) flow --samples 0

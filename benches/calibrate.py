@@ -26,6 +26,18 @@ PAIR_CLOCKS = 8 * 2 * 6 * 8
 # room for two repeats of the pass pair; the run stops AFTER_DONE_MS after DONE
 STOP_MS = float(os.environ.get("CALIBRATE_STOP_MS", "100"))
 
+# with CALIBRATE_SOUND set, a steady tone at fc 20 dB below the calibration tone's fundamental (6
+# units of 5 nA), in quadrature with it, where it moves the strobe's reading most
+SOUND_NA = 0.1 * 4 / 3.141592653589793 * 30.0
+
+
+def sound():
+    from offset import edges
+    if not os.environ.get("CALIBRATE_SOUND"):
+        return []
+    phase = (90 - 360 * channel.TARGET_HZ * edges(RELEASE_MS * 1e-3)) % 360
+    return [f"isound 0 mic sin(0 {SOUND_NA:.4g}n {channel.TARGET_HZ:g} 0 0 {phase:.3f})"]
+
 
 def cells():
     """Every standard cell around the channel, in the one order that both decks use."""
@@ -64,7 +76,7 @@ def setting(levels):
 
 def transient(vdd):
     half = f"{vdd / 2:.6g}"
-    return channel.includes() + channel.surroundings("pwl(0 0 200u {vdd})") + logic() + cells() + \
+    return channel.includes() + channel.surroundings("pwl(0 0 200u {vdd})") + logic() + sound() + cells() + \
         channel.channel_instance() + [
         ".option klu",  # the long transient only; klu breaks .noise
         ".control",
@@ -114,7 +126,8 @@ def main():
     channel.link_logic()
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-    text = channel.run("calibrate_tran.sp", transient(vdd), minutes=40, start=False)
+    # the strobed search costs about 40 cpu seconds per simulated ms, so two repeats need well over an hour
+    text = channel.run("calibrate_tran.sp", transient(vdd), minutes=120, start=False)
     levels = {name: channel.value(text, f"{name}_end") > vdd / 2 for name in OUTPUTS.split()}
     if not levels["done"]:
         raise SystemExit(f"done never rose within {STOP_MS} ms")

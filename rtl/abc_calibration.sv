@@ -13,9 +13,9 @@ module abc_calibration (
 );
 
   localparam logic [4:0] SETTLE_LAST = 5'd31;
-  localparam logic [4:0] BIT_LAST = 5'd7;
+  localparam logic [4:0] BIT_LAST = 5'd15;
   localparam logic [4:0] HOLD_LAST = 5'd31;
-  localparam logic [4:0] VOTE_FIRST = 5'd2;
+  localparam logic [2:0] VOTE_FIRST = 3'd2;
   localparam logic [2:0] STROBE_PHASE = 3'd2;
   localparam logic [2:0] STROBE_LATE_PHASE = 3'd6;
   localparam logic [5:0] TRIM_MID = 6'd32;
@@ -34,21 +34,20 @@ module abc_calibration (
   logic [2:0] phase, phase_next;
   logic [4:0] periods, periods_next;
   logic [2:0] bit_index, bit_index_next;
-  logic       second_pass, second_pass_next;
   logic [1:0] retries, retries_next;
-  logic [2:0] votes_up, votes_up_next;
-  logic [2:0] votes_down, votes_down_next;
+  logic [5:0] trial_a, trial_a_next, trial_b, trial_b_next;
+  logic [2:0] up_a, up_a_next, down_a, down_a_next;
+  logic [2:0] up_b, up_b_next, down_b, down_b_next;
   logic       early, early_next;
   logic [5:0] trim_next;
   logic [1:0] run, run_next;
   logic       lowering, lowering_next;
-  logic [5:0] first_result, first_result_next;
   logic [5:0] code_next;
   logic       half_next, done_next, tone_next, strobe_next, cal_en_next, hold_next;
 
-  logic       period_end, keep, running, tracking;
+  logic       period_end, running, tracking, inverted, inverted_next, voting;
   logic [6:0] trim_step, trim_raised;
-  logic [5:0] decided, final_code;
+  logic [5:0] decided_a, decided_b, final_code;
   logic [6:0] difference, distance, setting;
   logic       final_half;
 
@@ -60,15 +59,25 @@ module abc_calibration (
     .gated_clk (gated_clk)
   );
 
+  // passes a and b share each bit's 16 periods, 8 each, with the tone and the decision sense
+  // inverted in b. Their order turns with every bit (a b, b a, a b) so that both passes read a
+  // steady sound near the tone at almost the same time, and its beat cancels between them.
+  function automatic logic pass_b(input logic second_slot, input logic odd_bit);
+    return second_slot == odd_bit;
+  endfunction
+
+  assign inverted = (state == SEARCH) && pass_b(periods[3], bit_index[0]);
+  assign voting = periods[2:0] >= VOTE_FIRST;
+
   // a period votes only when its two strobes disagree, because the reference then lies between
   // samples that are equally far from the band mean on either side, whatever the offset;
-  // pass 1 clears the bit on a high vote, pass 2 keeps it
-  assign keep = (votes_up >= votes_down) == second_pass;
-  assign decided = keep ? code : code & ~(6'd1 << bit_index);
+  // pass a clears the bit on a high vote, pass b keeps it
+  assign decided_a = (up_a < down_a) ? trial_a : trial_a & ~(6'd1 << bit_index);
+  assign decided_b = (up_b >= down_b) ? trial_b : trial_b & ~(6'd1 << bit_index);
 
-  assign difference = {1'b0, first_result} - {1'b0, decided};
+  assign difference = {1'b0, decided_a} - {1'b0, decided_b};
   assign distance = difference[6] ? -difference : difference;
-  assign setting = {1'b0, first_result} + {1'b0, decided} + 7'd1;
+  assign setting = {1'b0, decided_a} + {1'b0, decided_b} + 7'd1;
   assign final_code = setting[6:1];
   assign final_half = setting[0];
 
@@ -78,15 +87,17 @@ module abc_calibration (
     phase_next = phase + 3'd1;
     periods_next = periods;
     bit_index_next = bit_index;
-    second_pass_next = second_pass;
     retries_next = retries;
-    votes_up_next = votes_up;
-    votes_down_next = votes_down;
+    trial_a_next = trial_a;
+    trial_b_next = trial_b;
+    up_a_next = up_a;
+    down_a_next = down_a;
+    up_b_next = up_b;
+    down_b_next = down_b;
     early_next = early;
     trim_next = trim;
     run_next = run;
     lowering_next = lowering;
-    first_result_next = first_result;
     code_next = code;
     half_next = half;
     done_next = done;
@@ -99,7 +110,8 @@ module abc_calibration (
       IDLE: begin
         state_next = SETTLE;
         phase_next = 3'd0;
-        code_next = TRIAL_MSB;
+        trial_a_next = TRIAL_MSB;
+        trial_b_next = TRIAL_MSB;
         cal_en_next = 1'b1;
         hold_next = 1'b1;
       end
@@ -111,36 +123,37 @@ module abc_calibration (
             state_next = SEARCH;
             periods_next = 5'd0;
             bit_index_next = 3'd5;
-            code_next = TRIAL_MSB;
           end
         end
 
-      SEARCH: begin
-        if (period_end && periods >= VOTE_FIRST) begin
-          votes_up_next = votes_up + {2'd0, early && !cmp};
-          votes_down_next = votes_down + {2'd0, !early && cmp};
-        end
-
+      SEARCH:
         if (period_end) begin
+          if (voting && !inverted) begin
+            up_a_next = up_a + {2'd0, early && !cmp};
+            down_a_next = down_a + {2'd0, !early && cmp};
+          end
+          if (voting && inverted) begin
+            up_b_next = up_b + {2'd0, early && !cmp};
+            down_b_next = down_b + {2'd0, !early && cmp};
+          end
+
           periods_next = periods + 5'd1;
           if (periods == BIT_LAST) begin
             periods_next = 5'd0;
-            votes_up_next = 3'd0;
-            votes_down_next = 3'd0;
+            up_a_next = 3'd0;
+            down_a_next = 3'd0;
+            up_b_next = 3'd0;
+            down_b_next = 3'd0;
 
             if (bit_index != 3'd0) begin
-              code_next = decided | (6'd1 << (bit_index - 3'd1));
+              trial_a_next = decided_a | (6'd1 << (bit_index - 3'd1));
+              trial_b_next = decided_b | (6'd1 << (bit_index - 3'd1));
               bit_index_next = bit_index - 3'd1;
-            end else if (!second_pass) begin
-              first_result_next = decided;
-              second_pass_next = 1'b1;
-              bit_index_next = 3'd5;
-              code_next = TRIAL_MSB;
             end else if (distance > 7'd2 && retries != RETRIES_MAX) begin
               retries_next = retries + 2'd1;
-              second_pass_next = 1'b0;
               bit_index_next = 3'd5;
-              code_next = TRIAL_MSB;
+              trial_a_next = TRIAL_MSB;
+              trial_b_next = TRIAL_MSB;
             end else begin
               state_next = FINISH;
               code_next = final_code;
@@ -149,7 +162,6 @@ module abc_calibration (
             end
           end
         end
-      end
 
       // hold stays high while the mean settles after the step that the tone pair and the
       // comparator loads leave as they switch off
@@ -192,9 +204,13 @@ module abc_calibration (
       end
     end
 
-    // tone and strobe follow the phase they will have after this edge
+    // code, tone and strobe follow the slot and phase they will have after this edge
+    inverted_next = (state_next == SEARCH) && pass_b(periods_next[3], bit_index_next[0]);
+    if (state_next == SETTLE || state_next == SEARCH)
+      code_next = inverted_next ? trial_b_next : trial_a_next;
+
     running = (state_next == SETTLE) || (state_next == SEARCH);
-    tone_next = running && ((phase_next < 3'd4) != second_pass_next);
+    tone_next = running && ((phase_next < 3'd4) != inverted_next);
     strobe_next = running && (phase_next == STROBE_PHASE || phase_next == STROBE_LATE_PHASE);
   end
 
@@ -204,15 +220,17 @@ module abc_calibration (
       phase <= 3'd0;
       periods <= 5'd0;
       bit_index <= 3'd0;
-      second_pass <= 1'b0;
       retries <= 2'd0;
-      votes_up <= 3'd0;
-      votes_down <= 3'd0;
+      trial_a <= 6'd0;
+      trial_b <= 6'd0;
+      up_a <= 3'd0;
+      down_a <= 3'd0;
+      up_b <= 3'd0;
+      down_b <= 3'd0;
       early <= 1'b0;
       trim <= TRIM_MID;
       run <= 2'd0;
       lowering <= 1'b0;
-      first_result <= 6'd0;
       code <= 6'd0;
       half <= 1'b0;
       done <= 1'b0;
@@ -225,15 +243,17 @@ module abc_calibration (
       phase <= phase_next;
       periods <= periods_next;
       bit_index <= bit_index_next;
-      second_pass <= second_pass_next;
       retries <= retries_next;
-      votes_up <= votes_up_next;
-      votes_down <= votes_down_next;
+      trial_a <= trial_a_next;
+      trial_b <= trial_b_next;
+      up_a <= up_a_next;
+      down_a <= down_a_next;
+      up_b <= up_b_next;
+      down_b <= down_b_next;
       early <= early_next;
       trim <= trim_next;
       run <= run_next;
       lowering <= lowering_next;
-      first_result <= first_result_next;
       code <= code_next;
       half <= half_next;
       done <= done_next;

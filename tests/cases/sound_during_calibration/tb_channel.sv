@@ -103,8 +103,8 @@ module tb_channel;
   // capture both pass results as the search ends
   always @(negedge clk)
     if (rst_n && dut.state == dut.SEARCH && dut.state_next == dut.FINISH && !captured) begin
-      c1 = dut.first_result;
-      c2 = dut.decided;
+      c1 = dut.decided_a;
+      c2 = dut.decided_b;
       retries_seen = dut.retries;
       captured = 1;
     end
