@@ -4,7 +4,7 @@ module abc_channel_model (
   input  logic       tone,     // high sinks the tone current from MIC, which raises the band current
   input  logic       strobe,   // cmp is decided at the rising edge and held until the next one
   input  logic       cal_en,   // tone pair and comparator on
-  input  logic       hold,     // envelope held at zero while high
+  input  logic       hold,     // envelope forgotten while high; the circuit releases fast to its quiet level
   input  logic [5:0] code,
   input  logic       half,
   input  logic [5:0] trim,     // 32 is mid trim; more trim lowers the reference

@@ -24,7 +24,7 @@ cw_fb fb_out vss 2f
 .ends abc_envelope_mean
 
 * peak detector loop
-.subckt abc_envelope_peak vdd vss hold pref nrel vp fb_out fb_in
+.subckt abc_envelope_peak vdd vss hold pref nrel nfast vp fb_out fb_in
 xme fb_out vp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf fd fb_in vp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -37,13 +37,16 @@ xch vp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xmrel vp nrel rel vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrel2 rel nrel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reset to quiet level
-xmhd fb_out hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmhp vp hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fast release during hold, about 0.25 na. the loop stays closed, so vp settles at the quiet level
+* and hold can fall without a step. pulling vp and fb_out to vss instead overshot 2 to 3.6 times the
+* quiet level at release
+xmhs vp hold hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmhc hs nfast vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 cw_d fb_out vss 2f
 cw_vp vp vss 2f
 cw_fd fd vss 1f
+cw_hs hs vss 1f
 .ends abc_envelope_peak
 
 .subckt abc_envelope vdd vss band_a ibias hold mean ienv
@@ -157,7 +160,7 @@ xct trim_out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xct2 trim_out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * peak detector
-xhold vdd vss hold pref nrel vp peak follow abc_envelope_peak
+xhold vdd vss hold pref nrel ib0 vp peak follow abc_envelope_peak
 
 * output
 xmo0 out vp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import dr  # noqa: E402
 import envelope  # noqa: E402
+import release  # noqa: E402
 import silence  # noqa: E402
 
 
@@ -85,3 +86,65 @@ def test_release_keeps_the_buffers_of_the_fixed_controls_in_order():
     import channel
     kept = [line for line in envelope.release_controls(23) if line.startswith("x")]
     assert kept == [line for line in channel.fixed_controls(23) if line.startswith("x")]
+
+
+# hold release
+
+def test_hold_release_figures_of_a_known_record():
+    time = np.array([0.0, 2e-3, 4e-3, 6e-3, 8e-3])
+    voltage = np.array([0.9e-3, 0.3e-3, 0.7e-3, 0.5e-3, 0.4e-3])
+    held, peak, quiet = release.figures(time, voltage, 10e6, 2e-3, 8e-3)
+    assert held == pytest.approx(30e-12, rel=1e-9)
+    assert peak == pytest.approx(70e-12, rel=1e-9)
+    assert quiet == pytest.approx(40e-12, rel=1e-9)
+
+
+def test_hold_release_peak_is_the_largest_in_either_order():
+    time = np.array([0.0, 2e-3, 4e-3, 6e-3, 8e-3])
+    rising = np.array([0.1e-3, 0.2e-3, 0.3e-3, 0.6e-3, 0.8e-3])
+    assert release.figures(time, rising, 10e6, 2e-3, 8e-3)[1] == pytest.approx(80e-12, rel=1e-9)
+    falling = np.array([0.1e-3, 0.8e-3, 0.6e-3, 0.3e-3, 0.2e-3])
+    assert release.figures(time, falling, 10e6, 2e-3, 8e-3)[1] == pytest.approx(80e-12, rel=1e-9)
+
+
+def test_hold_release_window_ends_at_stop():
+    time = np.array([0.0, 2e-3, 4e-3, 6e-3, 8e-3])
+    voltage = np.array([0.1e-3, 0.2e-3, 0.3e-3, 0.4e-3, 0.9e-3])
+    held, peak, quiet = release.figures(time, voltage, 10e6, 2e-3, 6e-3)
+    assert peak == pytest.approx(40e-12, rel=1e-9)
+    assert quiet == pytest.approx(40e-12, rel=1e-9)
+
+
+def test_hold_release_refuses_garbled_records():
+    time = np.array([0.0, 2e-3, 4e-3])
+    with pytest.raises(ValueError):
+        release.figures(time, np.array([0.1, 0.2]), 10e6, 1e-3, 4e-3)
+    with pytest.raises(ValueError):
+        release.figures(time, np.array([0.1, 0.2, 0.3]), 10e6, 1e-3, 5e-3)
+    with pytest.raises(ValueError):
+        release.figures(time, np.array([0.1, 0.2, 0.3]), 10e6, 4e-3, 2e-3)
+    with pytest.raises(ValueError):
+        release.figures(time, np.array([0.1, 0.2, 0.3]), 0.0, 1e-3, 4e-3)
+
+
+def test_hold_release_reads_a_written_record_and_refuses_a_missing_one(tmp_path):
+    import measure
+    path = tmp_path / "release.txt"
+    path.write_text("time v(ienv)\n0 1e-4\n0.002 3e-4\n0.004 5e-4\n0.006 2e-4\n")
+    data = measure.read_wrdata(path)
+    assert release.figures(data["time"], data["v(ienv)"], 10e6, 2e-3, 6e-3)[1] == pytest.approx(50e-12, rel=1e-9)
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "absent.txt")
+    path.write_text("time v(ienv)\n0 1e-4\n0.002 garbled\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path)
+
+
+def test_hold_release_holds_only_the_hold_control():
+    import channel
+    lines = release.hold_controls(23)
+    assert "vhold_in hold_in 0 pwl(0 {vdd} 0.0078125 {vdd} 0.007812502 0)" in lines
+    fixed = channel.fixed_controls(23)
+    assert len(lines) == len(fixed)
+    assert [line for line in lines if not line.startswith("vhold_in")] == \
+        [line for line in fixed if not line.startswith("vhold_in")]

@@ -100,10 +100,13 @@ has installed the Python packages:
 
     make check
 
-Two more targets run the corner closure outside CI and take hours: `make crossings` runs the
-shortest bench of each block once at every crossing of the supply, temperature, process and MIM
-ranges, and `make calibrate-mismatch` runs calibrate with 30 fixed-seed samples at slow_cold and at
-fast_hot (`SAMPLES=N` runs the first N).
+Three more targets run longer cases outside CI: `make crossings` runs the shortest bench of each
+block once at every crossing of the supply, temperature, process and MIM ranges, `make
+calibrate-mismatch` runs calibrate with 30 fixed-seed samples at slow_cold and at fast_hot
+(`SAMPLES=N` runs the first N), and `make sound-case` runs calibrate at tt with a steady tone at fc
+20 dB below the calibration tone. `make flow` runs the logic alone through the kit's OpenROAD flow,
+and `make sound-case-analytic` the logic against an analytic channel with a steady sound 43 Hz off
+the tone.
 
 `signoff` is the project's sign-off command and a tool the project needs; it is installed on the
 machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
@@ -124,5 +127,6 @@ reason.
 
 The circuits are hand-written SPICE in `spice/`, one block a file, and the layout script of the
 core is in `layout/`. The benches are in `benches/`, the calibration logic and its d_cosim wrapper
-in `rtl/`, the project's tests in `tests/` (planted faults in `tests/faults/`), the closure
-configuration in `closure/`, and the design review, design notes and closure records in `doc/`.
+in `rtl/`, the real-number model of the channel in `model/`, the logic's flow settings in `flow/`,
+the project's tests in `tests/` (planted faults in `tests/faults/`), the closure configuration in
+`closure/`, and the datasheet, design review, design notes and closure records in `doc/`.

@@ -62,7 +62,20 @@ At fast_hot:
 
 0 of 2 samples missed
 
+These runs used the search of that day, whose two passes ran one after the other; the search
+that shares each bit between the passes came later and has not been run in mismatch on
+transistors.
+
 No sample repeated its pass pair, and DONE rose at 39.566 ms in each. The runs without mismatch of
 the same targets gave -0.72 % (code 19 and the half unit) at slow_cold and +0.18 % (code 35) at
 fast_hot. The peak IENV from DONE to DONE + 10 ms was 0.061 and 0.065 nA in the slow_cold samples
 and 0.151 and 0.177 nA in the fast_hot samples, below the rows' limits at those corners.
+
+## Steady tone during calibration
+
+`make sound-case` runs calibrate at tt with a steady tone at fc, 3.82 nA at MIC, 20 dB below the
+fundamental of the 30 nA tone pair and in quadrature with it, where it moves the strobe's reading
+most. On 2026-12-21, with the search that shares each bit between the passes, it gave fc -0.047 %
+(code 24, no half unit, no repeat, DONE at 39.566 ms), the same setting as without the tone. Its
+IENV after DONE (1.055 nA) is the steady tone itself, which plays on, so the IENV rows do not
+apply to this run.

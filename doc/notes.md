@@ -293,3 +293,31 @@ In the flow's repair after the clock tree, 63 endpoints missed hold, worst -3.06
 pin of code[0], because rst_n is timed from an input delay of 0 against about 0.4 ns of tree
 latency. The repair inserted four hold buffers, and the STA of the routed netlist then gave a
 worst hold slack of 0.198 ns at ff_n40C_1v95 and 0.802 ns at ss_n40C_1v40.
+
+## Looser step control moved the calibration figures
+
+CI overruns its 30-minute aim mostly in the offset and calibrate transients, where about 80 % of
+the time points lie within a few hundred nanoseconds after clock edges: at a breakpoint ngspice
+restarts the step at a tenth and can only double it per step, about 15 points after every 2 ns
+edge, and the strobe grid adds about 70 points per strobe. ngspice also lowers trtol to 1 for the
+whole circuit once a deck holds an A device. Restoring 7 with `set xtrtol=7` cut the tt offset
+transient from 30.6k to 22.4k points and from 146k to 91k iterations with offset_pct almost
+unchanged (1.6243 to 1.6142 %), but moved it at slow_cold from 1.953 to 2.830 % and from 2.546 to
+1.708 % (samples 1 and 2), because the trim landed one unit away, and moved calibrate at tt from
+code 24 to 23 plus the half unit (fc error -0.05 to -0.91 %). Device bypass (`.option bypass=1`)
+cut the load time by 58 % but changed the comparator's decisions, and a maximum step of 5 or
+10 us broke them (offset_pct about 13 %). The benches keep trtol at 1, bypass off and the 2 us
+step, and CI's time stays over its aim. Whether the trtol 1 figures are converged has not been
+tested.
+
+## Peak detector overshooting when hold fell
+
+hold pulled vp and the detector's summing node to VSS, and when it fell at the end of
+calibration the picoampere quiet current charged the summing node so slowly that vp overshot to
+2 to 3.6 times the settled quiet level before the 34 ms release brought it back (0.161 nA at
+fast_hot against 0.072 nA quiet, 15 of 30 samples above the 0.1743 nA row). An independent review
+found it with a deck of its own that releases hold in silence. The pull-downs were replaced by a
+sink of about 0.25 nA (xmhs, xmhc) that hold switches on while the detector's loop stays closed,
+so vp settles at the quiet level during the hold, and the calibration tone's envelope is
+forgotten within about 5 ms. The release bench (30 samples) then gave at most 0.105 nA at
+fast_hot and 0.026 nA at slow_cold.
