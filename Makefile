@@ -1,6 +1,6 @@
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/abc_calibration_cosim.so
-COSIM_SOURCES := rtl/abc_calibration_cosim.sv rtl/abc_calibration.sv rtl/abc_clock_gate.sv
+COSIM_SOURCES := rtl/abc_calibration_cosim.sv rtl/abc_calibration.sv rtl/abc_reset_sync.sv rtl/abc_clock_gate.sv
 CONFIG := signoff/channel.toml
 CLOSURE := closure/channel.toml
 MISMATCH_CORNERS := slow_cold fast_hot
@@ -45,7 +45,7 @@ sound-case: cosim layout
 # it prints its errors and gates nothing
 sound-case-analytic:
 	mkdir -p build
-	iverilog -g2012 -o build/sound_case.vvp tests/cases/sound_during_calibration/tb_channel.sv rtl/abc_calibration.sv rtl/abc_clock_gate.sv
+	iverilog -g2012 -o build/sound_case.vvp tests/cases/sound_during_calibration/tb_channel.sv rtl/abc_calibration.sv rtl/abc_reset_sync.sv rtl/abc_clock_gate.sv
 	vvp -n build/sound_case.vvp +target=23.3 +sound=0.25 +df_start=43 +df_count=1 +phases=8
 
 # corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about 25 minutes of cpu

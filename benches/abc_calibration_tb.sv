@@ -11,6 +11,7 @@ module abc_calibration_tb;
   localparam real TT_TARGET = 24.13;
   localparam real SOUND_LEVEL = 0.25;
   localparam real OFFSET_BAR = 0.03;
+  localparam int RELEASE_CLOCKS = 3;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
@@ -78,6 +79,23 @@ module abc_calibration_tb;
       #1 for (int i = 0; i < 18; i++)
         if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
           x_after_reset++;
+
+  // a reversal of the trim restarts at a step of 1
+  int trim_now, trim_last, trim_move, trim_jumps;
+
+  always @(trim or rst_n)
+    if (rst_n !== 1'b1) begin
+      trim_last = 32;
+      trim_move = 0;
+    end else if (!$isunknown(trim) && int'(trim) != trim_last) begin
+      trim_now = int'(trim);
+      if (trim_move != 0 && (trim_now > trim_last) != (trim_move > 0) && (trim_now - trim_last > 1 || trim_last - trim_now > 1)) begin
+        $display("miss trim reversal from %0d to %0d after a move of %0d", trim_last, trim_now, trim_move);
+        trim_jumps++;
+      end
+      trim_move = trim_now - trim_last;
+      trim_last = trim_now;
+    end
 
   // band gain of the tuned channel (nA of band current per nA at MIC)
   function automatic real band_gain(input real frequency, input real f0);
@@ -283,7 +301,7 @@ module abc_calibration_tb;
     repeat (20) @(posedge clk);
     release_reset();
     release_ns = $realtime;
-    repeat (2) @(posedge clk);
+    repeat (RELEASE_CLOCKS + 1) @(posedge clk);
     passed = !done && cal_en;
     wait_done(release_ns);
     passed &= within_half();
@@ -302,6 +320,51 @@ module abc_calibration_tb;
     passed = within_half();
     report("clock_stop", TT_TARGET, 0.0, 0.0, 0.0, passed);
     missed += !passed;
+
+    // reset asserted with the clock stopped, then released 1 ns before a rising edge, where the
+    // synchroniser must hold the logic for exactly its own clocks
+    repeat (20) @(posedge clk);
+    @(negedge clk);
+    clock_running = 1'b0;
+    #(CLOCK_HALF_NS);
+    rst_n = 1'b0;
+    #100;
+    passed = !done && !cal_en && !hold && !tone && !strobe;
+    clock_running = 1'b1;
+    repeat (3) @(negedge clk);
+    #(CLOCK_HALF_NS - 1.0);
+    rst_n = 1'b1;
+    release_ns = $realtime;
+    for (int i = 1; i <= RELEASE_CLOCKS + 1; i++) begin
+      @(posedge clk);
+      #1 passed &= (cal_en === (i >= RELEASE_CLOCKS));
+    end
+    wait_done(release_ns);
+    passed &= within_half();
+    report("reset_at_edge", TT_TARGET, 0.0, 0.0, 0.0, passed);
+    missed += !passed;
+
+    // comparison that never works: cmp stuck low, stuck high, or an offset beyond the trim's range
+    force dut.cmp = 1'b0;
+    calibrate(TT_TARGET, 0.0, 0.0, TARGET_HZ, 0.0);
+    release dut.cmp;
+    passed = result_done && (result_code == 0 || result_code == 63) && result_half == 0;
+    report("cmp_stuck_low", TT_TARGET, 0.0, 0.0, 0.0, passed);
+    missed += !passed;
+
+    force dut.cmp = 1'b1;
+    calibrate(TT_TARGET, 0.0, 0.0, TARGET_HZ, 0.0);
+    release dut.cmp;
+    passed = result_done && (result_code == 0 || result_code == 63) && result_half == 0;
+    report("cmp_stuck_high", TT_TARGET, 0.0, 0.0, 0.0, passed);
+    missed += !passed;
+
+    for (int sign = 1; sign >= -1; sign -= 2) begin
+      calibrate(60.0, sign * 0.6, 0.0, TARGET_HZ, 0.0);
+      passed = result_done && (result_code == 0 || result_code == 63) && result_half == 0;
+      report("offset_beyond_trim", 60.0, sign * 0.6, 0.0, 0.0, passed);
+      missed += !passed;
+    end
 
     // out of reach
     calibrate(-4.0, 0.0, 0.0, TARGET_HZ, 0.0);
@@ -342,6 +405,8 @@ module abc_calibration_tb;
     if (group == "all" || group == "sound")
       run_sound();
 
+    $display("trim_jumps = %0d", trim_jumps);
+    failures += trim_jumps;
     $display("failures = %0d", failures);
     $display("x_after_reset = %0d", x_after_reset);
     $finish;

@@ -15,12 +15,13 @@ AFTER_DONE_MS = 10.0
 POWER_WINDOW_MS = 1.0
 
 # the logic after DONE with its clock gated, which the transient holds in d_cosim at no power: the
-# flow bench's report_power gave 2.57 nW at tt, and its row logic_power holds it under this bound
-LOGIC_POWER_UW = 0.003
+# flow bench's report_power gave 3.04 nW at tt with the reset synchroniser, and its row
+# logic_power holds it under this bound
+LOGIC_POWER_UW = 0.004
 
-# the logic's sequence in tone periods of 8 clocks, after one clock of start: settle, a pair of
-# passes of 6 bits of 8 periods, hold; each repeat adds a pair of passes
-SEQUENCE_CLOCKS = 1 + 8 * (32 + 2 * 6 * 8 + 32)
+# the logic's sequence in tone periods of 8 clocks, after two clocks of reset synchroniser and one
+# of start: settle, a pair of passes of 6 bits of 8 periods, hold; each repeat adds a pair of passes
+SEQUENCE_CLOCKS = 2 + 1 + 8 * (32 + 2 * 6 * 8 + 32)
 PAIR_CLOCKS = 8 * 2 * 6 * 8
 
 # room for two repeats of the pass pair; the run stops AFTER_DONE_MS after DONE

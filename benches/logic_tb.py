@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["benches/abc_calibration_tb.sv", "rtl/abc_calibration.sv", "rtl/abc_clock_gate.sv",
+SOURCES = ["benches/abc_calibration_tb.sv", "rtl/abc_calibration.sv", "rtl/abc_reset_sync.sv", "rtl/abc_clock_gate.sv",
            "model/abc_channel_model.sv"]
 
 # two processes, so that the bench stays near a minute of wall time

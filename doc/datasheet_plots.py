@@ -68,7 +68,7 @@ def fc_code(spec):
     figure, axes = small()
     for corner in CORNERS:
         points = {}
-        for bench in ("ac", "reach"):
+        for bench in ("ac", "model"):
             folder = spec / bench / corner
             for path in sorted(folder.glob(f"{bench}_code*_v.txt")):
                 code = int(re.search(r"_code(\d+)_v", path.name).group(1))

@@ -24,23 +24,23 @@ covering run belongs to later work, the row says so and the item stands in ``sig
      - The sign is fixed end to end: tone high sinks current from MIC, raises the input diode
        current and so the band current at DC. The FSM clears the trial bit on a high comparator
        in the first pass.
-     - ``calibrate`` at tt and fast_hot, which must end on opposite sides of code 32. The logic
-       bench with targets on both sides of 32 comes with the logic bench.
+     - ``calibrate`` at tt and fast_hot, which must end on opposite sides of code 32; ``logic_tb``
+       with targets on both sides of 32 and near both ends.
    * - R2
      - A search that reads only a sign ends at the largest code below the target, so the
        quantisation error is a whole code (2.1 % at slow_cold), and the budget reaches 5.1 to 5.9 %.
      - serious
      - A half unit in ``abc_dac``, set from the final sum c1 + c2 + 1, and a base of 32 units.
-     - ``calibrate`` (``fc_cal`` at every corner). The half-code check against the model target
-       comes with the logic bench.
+     - ``calibrate`` (``fc_cal`` at every corner); ``logic_tb``, which checks each setting
+       against the model's target within half a code.
    * - R3
      - A comparator path offset of 1 mV is about 3 % of the mean at 0 C and moves fc by up to 3 %
        at 3 sigma, which ``fc_cal`` cannot see because it runs without mismatch.
      - serious
      - Two passes, the second with tone and decision inverted, so the offset cancels. Input pair
        of 100 um2 or more, tone set for a band swing of 0.4 to 0.6 of the mean.
-     - A 30-sample mismatch run of ``calibrate`` at slow_cold, a make target recorded at the
-       corner closure (not built yet).
+     - ``make calibrate-mismatch`` (the first 2 of 30 samples at each corner run, recorded in
+       ``doc/closure.md``, the rest listed); ``logic_tb`` sweeps the comparison's offset.
    * - R4
      - The stability row could not hold as first worded: the resonator loop has 12 to 18 degrees
        of margin by design, and the rectifier's loop gain moves thirtyfold with the signal.
@@ -65,12 +65,14 @@ covering run belongs to later work, the row says so and the item stands in ``sig
      - serious
      - Opposite moves of the two passes under a steady sound, and a repeat when the codes differ
        by more than 2, at most twice.
-     - A make target with a tone at fc 20 dB below the calibration tone, recorded at the corner
-       closure (not built yet). C1 shows a sound that this fix misses.
+     - ``make sound-case``, calibrate at tt with a tone at fc 20 dB below the calibration tone,
+       recorded in ``doc/closure.md``; ``logic_tb`` sweeps a steady sound from 0 to 1 kHz off the
+       tone.
    * - R8
      - IENV holds the envelope of the calibration tone after DONE, so every reset is a false wake.
      - serious
-     - ``hold`` resets the peak detector while ``cal_en`` is high and 8 tone periods after it.
+     - ``hold`` makes the peak detector forget the tone while ``cal_en`` is high and after it
+       (32 tone periods since A4, a fast release to the quiet level since B1).
      - ``calibrate`` prints ``ienv_after_done_na``, the peak of IENV from DONE to DONE + 10 ms
        (A4 found that the first figure, read 0.1 ms after DONE, missed a later rise).
    * - R9
@@ -107,13 +109,12 @@ covering run belongs to later work, the row says so and the item stands in ``sig
        and sound inverted and repeats the error of pass 1; c1 equals c2, DONE rises, and fc is
        about 7 % off.
      - serious
-     - Still open. Taking the two passes in turns, bit by bit, cancels this sound but moves the
-       blind spot to sounds 205 to 285 Hz from the tone. Several pass pairs at unequal gaps, with
-       DONE only when their means agree, are the next step; they lengthen calibration to about
-       80 ms and come with the logic bench.
-     - ``make sound-case`` (logic with a behavioural channel in Icarus) confirms the case: over
-       eight phases of the sound, DONE rose at 33.2 ms with fc from -6.9 % to +5.8 % off. It is
-       listed in ``signoff/pending``.
+     - The two passes share each bit's 16 tone periods, 8 each, in an order that turns with
+       every bit (a b, b a, a b), so corresponding reads of the passes lie 8 periods apart and a
+       sound near the tone cancels between them. Taking the passes in a fixed order bit by bit
+       had moved the blind spot to 205 to 285 Hz. The sequence keeps its length.
+     - ``logic_tb`` (the 43 Hz case at four phases within 5 %, and a sweep of 0 to 1 kHz off the
+       tone whose fraction within 5 % has a bar); ``make sound-case-analytic``.
    * - C2
      - With ``cal_en`` low the unpowered comparator would leave ``cmp`` floating into an
        always-on standard-cell input, which can then draw microamps that ``power_uw`` does not see.
@@ -204,7 +205,8 @@ A1 to A6 below are that review.
        still settling when ``hold`` released the peak detector 2 ms later.
        ``ienv_done_na``, read 0.1 ms after DONE, showed 0.004 nA.
      - serious
-     - ``hold`` stays high for 32 tone periods (7.8 ms) after ``cal_en`` falls.
+     - ``hold`` stays high for 32 tone periods (7.8 ms) after ``cal_en`` falls. B1 later found
+       that the figure came from the release of ``hold`` itself.
      - ``calibrate`` prints ``ienv_after_done_na``, the peak from DONE to DONE + 10 ms, held by
        the rows ``ienv_after_done_tt``, ``_slow`` and ``_hot``; ``envelope`` prints the same
        release from its operating point (``ienv_release_peak_na``).
@@ -227,14 +229,82 @@ A1 to A6 below are that review.
      - ``test_calibrate_decks_list_the_same_instances_in_the_same_order``; ``make
        calibrate-mismatch``.
 
-Changes since the review of the first circuit
----------------------------------------------
+Review of the corner closure
+----------------------------
 
-Closing these findings changed the architecture in five places. The comparison's reference is
-trimmed by the logic, which now strobes the comparator twice per tone period and has a six-bit
-trim output. The rectifier compares one band copy with one reference that a balance loop of its
-own sets, and no longer takes the comparator's mean copy. The class-A input sinks 120 nA and takes
-30 nA back at ``vin``. The output expander is a leaf of its own (``abc_filter_output``), so that
-the drawn core holds the log-domain core alone. ``hold`` stays high for 32 tone periods after
-``cal_en`` falls. These changes have not had an independent review; it stands in
-``signoff/pending``.
+Closing A1 to A6 changed the architecture in five places. The comparison's reference is trimmed
+by the logic, which strobes the comparator twice per tone period and has a six-bit trim output.
+The rectifier compares one band copy with one reference that a balance loop of its own sets, and
+no longer takes the comparator's mean copy. The class-A input sinks 120 nA and takes 30 nA back at
+``vin``. The output expander is a leaf of its own (``abc_filter_output``), so that the drawn core
+holds the log-domain core alone. ``hold`` stays high for 32 tone periods after ``cal_en`` falls.
+The search against a steady sound (C1) changed too: the two passes share each bit, eight tone
+periods each, in an order that turns with every bit.
+
+These changes were reviewed from the specification, the plan and the netlists, by working cases
+through them and with held-out simulations (the extracted core, fixed seeds, 30 samples where a
+mismatch figure was shown) and runs of the logic in the behavioural bench. The review found the
+items below. It also worked through the balance loop's margin at ss, 1.95 V, 0 C with two
+capacitor units (55.2 degrees), the loop's settling after ``cal_en`` falls, the silence rows over
+30 samples, the vote rule against offsets up to 0.46 of the mean and comparator noise of 1 to 2 %
+of the mean, the trim's range (0.69 to 1.90 times the mean) and step, and reset during and after
+calibration, and found them sound. The class-A input and the expander's leaf were read, not
+simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - IENV after DONE came from the release of ``hold``, not from anything that settles during
+       it: ``hold`` pulled the peak detector to VSS, and on release it overshot to 2 to 3.6 times
+       its quiet level (0.161 nA at fast_hot against 0.072 nA quiet). In 30 samples of a
+       release deck it exceeded ``ienv_after_done_hot`` in 15 at fast_hot (worst 0.226 nA) and
+       ``ienv_after_done_slow`` in 6 at slow_cold. calibrate runs without mismatch, so CI could
+       not see it.
+     - serious
+     - ``hold`` switches on a sink of about 0.25 nA on the detector's capacitor while its loop
+       stays closed, so the detector settles at its quiet level during the hold and is released
+       without a step.
+     - ``release``, 30 samples at slow_cold and at fast_hot (rows ``ienv_release_slow`` and
+       ``ienv_release_hot``); ``calibrate`` (``ienv_after_done_*``).
+   * - B2
+     - calibrate costs about 40 CPU-seconds per simulated millisecond of the strobed search and
+       was killed after 40 minutes, so a run that repeats its pass pair (about 60 minutes with
+       one repeat, 80 with two) would time out instead of giving a figure, in
+       ``make calibrate-mismatch`` and ``make sound-case`` above all.
+     - serious
+     - The transient's time-out is 120 minutes and the bench's 130. Three attempts to cut the
+       time points (trtol, bypass, a longer step) moved the figures and were dropped.
+     - ``calibrate``; the design notes hold the attempts, and ``signoff/pending`` the CI time.
+   * - B3
+     - B3_TEXT
+   * - B4
+     - The trim reversed with the step of the previous run: after several moves one way, the
+       first move the other way stepped by up to 8 units.
+     - minor
+     - B4_FIX
+     - ``logic_tb``.
+   * - B5
+     - A calibration that failed ended mid-scale with DONE high: with ``cmp`` stuck or random
+       no period votes, and after two repeats the setting was code 32; with an offset beyond
+       the trim's range (0.6 of the mean at target 60 in the model) it ended 22 % off. The MCU
+       is told that only 0 or 63 at DONE means that the target was out of reach.
+     - minor
+     - B5_FIX
+     - ``logic_tb``.
+   * - B6
+     - The balance loop does not balance the two half waves: the positive copy is about 1/76 of
+       its diode and the negative copy 1/8, so with the calibration tone at fast_hot the
+       rectifier's reference sat 23 % below the mean, and the rectifier acts as an offset
+       half-wave rectifier.
+     - minor
+     - None in this version. No row fails from it (t90 at most 1.66 ms, the weak tone's IENV
+       settles within 3 ms), and matching the copies raises the loop's positive-path gain four-
+       to ninefold, which needs the balance loop closed again at every corner and crossing.
+     - ``envelope`` and ``loops``.

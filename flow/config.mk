@@ -6,7 +6,7 @@ FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/abc_calibration.sv $(FLOW_DIR)/abc_clock_gate.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/abc_calibration.sv $(PROJECT_DIR)/rtl/abc_reset_sync.sv $(FLOW_DIR)/abc_clock_gate.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # the flow unsets SDC_FILE before the post-tree script runs

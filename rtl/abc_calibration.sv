@@ -36,8 +36,8 @@ module abc_calibration (
   logic [2:0] bit_index, bit_index_next;
   logic [1:0] retries, retries_next;
   logic [5:0] trial_a, trial_a_next, trial_b, trial_b_next;
-  logic [2:0] up_a, up_a_next, down_a, down_a_next;
-  logic [2:0] up_b, up_b_next, down_b, down_b_next;
+  logic [3:0] tally_a, tally_a_next, tally_b, tally_b_next;
+  logic [3:0] vote;
   logic       early, early_next;
   logic [5:0] trim_next;
   logic [1:0] run, run_next;
@@ -45,13 +45,22 @@ module abc_calibration (
   logic [5:0] code_next;
   logic       half_next, done_next, tone_next, strobe_next, cal_en_next, hold_next;
 
+  logic       failed;
   logic       period_end, running, tracking, inverted, inverted_next, voting;
   logic [6:0] trim_step, trim_raised;
   logic [5:0] decided_a, decided_b, final_code;
   logic [6:0] difference, distance, setting;
   logic       final_half;
 
-  logic gated_clk;
+  logic gated_clk, reset_n;
+
+  // The synchroniser shares the gated clock, to avoid clock power after DONE and skew against the
+  // flops that it releases. Its own output clears done, which opens the gate again for the release.
+  abc_reset_sync reset_sync (
+    .clk        (gated_clk),
+    .rst_n      (rst_n),
+    .rst_n_sync (reset_n)
+  );
 
   abc_clock_gate clock_gate (
     .clk       (clk),
@@ -71,9 +80,10 @@ module abc_calibration (
 
   // a period votes only when its two strobes disagree, because the reference then lies between
   // samples that are equally far from the band mean on either side, whatever the offset;
-  // pass a clears the bit on a high vote, pass b keeps it
-  assign decided_a = (up_a < down_a) ? trial_a : trial_a & ~(6'd1 << bit_index);
-  assign decided_b = (up_b >= down_b) ? trial_b : trial_b & ~(6'd1 << bit_index);
+  // pass a clears the bit on a high vote, pass b keeps it. Each tally holds the high votes less
+  // the low votes in two's complement.
+  assign decided_a = tally_a[3] ? trial_a : trial_a & ~(6'd1 << bit_index);
+  assign decided_b = !tally_b[3] ? trial_b : trial_b & ~(6'd1 << bit_index);
 
   assign difference = {1'b0, decided_a} - {1'b0, decided_b};
   assign distance = difference[6] ? -difference : difference;
@@ -90,10 +100,9 @@ module abc_calibration (
     retries_next = retries;
     trial_a_next = trial_a;
     trial_b_next = trial_b;
-    up_a_next = up_a;
-    down_a_next = down_a;
-    up_b_next = up_b;
-    down_b_next = down_b;
+    tally_a_next = tally_a;
+    tally_b_next = tally_b;
+    vote = early ? 4'd1 : 4'd15;
     early_next = early;
     trim_next = trim;
     run_next = run;
@@ -105,6 +114,7 @@ module abc_calibration (
     hold_next = hold;
 
     period_end = (phase == 3'd7);
+    failed = (decided_a == 6'd0 && decided_b == 6'd63) || trim == 6'd0 || trim == 6'd63;
 
     case (state)
       IDLE: begin
@@ -128,22 +138,16 @@ module abc_calibration (
 
       SEARCH:
         if (period_end) begin
-          if (voting && !inverted) begin
-            up_a_next = up_a + {2'd0, early && !cmp};
-            down_a_next = down_a + {2'd0, !early && cmp};
-          end
-          if (voting && inverted) begin
-            up_b_next = up_b + {2'd0, early && !cmp};
-            down_b_next = down_b + {2'd0, !early && cmp};
-          end
+          if (voting && early != cmp && !inverted)
+            tally_a_next = tally_a + vote;
+          if (voting && early != cmp && inverted)
+            tally_b_next = tally_b + vote;
 
           periods_next = periods + 5'd1;
           if (periods == BIT_LAST) begin
             periods_next = 5'd0;
-            up_a_next = 3'd0;
-            down_a_next = 3'd0;
-            up_b_next = 3'd0;
-            down_b_next = 3'd0;
+            tally_a_next = 4'd0;
+            tally_b_next = 4'd0;
 
             if (bit_index != 3'd0) begin
               trial_a_next = decided_a | (6'd1 << (bit_index - 3'd1));
@@ -155,9 +159,13 @@ module abc_calibration (
               trial_a_next = TRIAL_MSB;
               trial_b_next = TRIAL_MSB;
             end else begin
+              // Passes at 0 and 63 are what a comparison that never votes leaves, and a trim at
+              // its rail could not null the offset. The search then ends at code 0, which the MCU
+              // reads as out of reach. A silent bit alone is normal, because the trial can sit on
+              // the zero crossing.
               state_next = FINISH;
-              code_next = final_code;
-              half_next = final_half;
+              code_next = failed ? 6'd0 : final_code;
+              half_next = failed ? 1'b0 : final_half;
               cal_en_next = 1'b0;
             end
           end
@@ -182,12 +190,13 @@ module abc_calibration (
     // reference trim: each strobe is read two clocks after its edge, and at the end of a period
     // two agreeing reads move the trim. A high read means the band is above the reference, and
     // more trim widens the mean load, which lowers the reference. The step doubles with each
-    // further move the same way, up to 8, so that the trim keeps up with the search.
+    // further move the same way, up to 8, so that the trim keeps up with the search, and restarts
+    // at 1 on a reversal.
     tracking = (state == SETTLE) || (state == SEARCH);
     if (tracking && phase == STROBE_PHASE + 3'd1)
       early_next = cmp;
 
-    trim_step = 7'd1 << run;
+    trim_step = (lowering == cmp) ? 7'd1 << run : 7'd1;
     trim_raised = {1'b0, trim} + trim_step;
     if (tracking && period_end) begin
       run_next = 2'd0;
@@ -214,8 +223,8 @@ module abc_calibration (
     strobe_next = running && (phase_next == STROBE_PHASE || phase_next == STROBE_LATE_PHASE);
   end
 
-  always_ff @(posedge gated_clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge gated_clk or negedge reset_n)
+    if (!reset_n) begin
       state <= IDLE;
       phase <= 3'd0;
       periods <= 5'd0;
@@ -223,10 +232,8 @@ module abc_calibration (
       retries <= 2'd0;
       trial_a <= 6'd0;
       trial_b <= 6'd0;
-      up_a <= 3'd0;
-      down_a <= 3'd0;
-      up_b <= 3'd0;
-      down_b <= 3'd0;
+      tally_a <= 4'd0;
+      tally_b <= 4'd0;
       early <= 1'b0;
       trim <= TRIM_MID;
       run <= 2'd0;
@@ -246,10 +253,8 @@ module abc_calibration (
       retries <= retries_next;
       trial_a <= trial_a_next;
       trial_b <= trial_b_next;
-      up_a <= up_a_next;
-      down_a <= down_a_next;
-      up_b <= up_b_next;
-      down_b <= down_b_next;
+      tally_a <= tally_a_next;
+      tally_b <= tally_b_next;
       early <= early_next;
       trim <= trim_next;
       run <= run_next;

@@ -100,12 +100,15 @@ def test_calibrate_holds_the_setting_found():
 
 def test_repeats_from_the_done_time():
     import calibrate
-    # 39.566 ms is DONE without a repeat in the sign-off run; each repeat adds 23.4375 ms
-    assert calibrate.repeats(39.566) == 0
-    assert calibrate.repeats(39.566 + 23.4375) == 1
-    assert calibrate.repeats(39.566 + 2 * 23.4375) == 2
+    # DONE without a repeat came at 39.566 ms in the sign-off run, and the reset synchroniser adds
+    # two clocks (0.061 ms); each repeat adds 23.4375 ms
+    assert calibrate.repeats(39.627) == 0
+    assert calibrate.repeats(39.627 + 23.4375) == 1
+    assert calibrate.repeats(39.627 + 2 * 23.4375) == 2
     with pytest.raises(SystemExit):
-        calibrate.repeats(39.566 + 11.7)
+        calibrate.repeats(39.566)
+    with pytest.raises(SystemExit):
+        calibrate.repeats(39.627 + 11.7)
     with pytest.raises(SystemExit):
         calibrate.repeats(20.0)
 

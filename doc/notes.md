@@ -321,3 +321,33 @@ sink of about 0.25 nA (xmhs, xmhc) that hold switches on while the detector's lo
 so vp settles at the quiet level during the hold, and the calibration tone's envelope is
 forgotten within about 5 ms. The release bench (30 samples) then gave at most 0.105 nA at
 fast_hot and 0.026 nA at slow_cold.
+
+## Trim reversing with a step of 8
+
+The trim step took the run of the previous moves, so a reversal after several moves the same way
+jumped by up to 8 units (five such jumps in the logic bench's targets). The step restarts at 1 on
+a reversal, and the bench's trim monitor counts no jump since.
+
+## Failed calibration ending mid-scale with DONE
+
+With cmp stuck, no period voted, the passes ended at 0 and 63, and the setting was 32 with DONE
+high. With an offset of 0.6 of the mean at target 60 it ended near 39.5, 22 % off. The search now
+ends at code 0 when the passes end at 0 and 63 or when the trim ends at a rail. A first rule that
+took a single silent bit for a failure ended offsets of 0.1 to 0.5 at code 0, because a trial on
+the zero crossing can legitimately go without votes, so the rule looks at the whole pair.
+
+## Reset synchroniser on the free clock
+
+A two-flop synchroniser on the free clock kept the clock tree running after DONE (26.5 nW) and
+missed removal by 0.046 ns at the slow corner. On the gated clock it leaves 0.194 ns of hold
+slack and the logic draws 3.04 nW after DONE, which is leakage and the gate cell's clock pin.
+
+## Steady sound beating between the pass slots
+
+With the passes sharing each bit in turning order, corresponding slots lie 8 tone periods
+(1.95 ms) apart, so a sound about 256 Hz off the tone is in antiphase between them and pushes
+both passes the same way. In the analytic bench (a sound at 0.25 of the mean, -400 to +400 Hz in
+10 Hz steps, 4 phases) 64, 35 and 37 of 324 cases missed 5 % at targets 10, 23.3 and 42, against
+40, 20 and 17 for the earlier two-pass search, while the 43 Hz case that the earlier search
+missed now lands within 2.4 %. Freezing the trim in the periods that do not vote, and fewer votes
+per slot, did not help. The model bench's sweep of 0 to 1 kHz keeps 41 of 44 cases within 5 %.
