@@ -283,12 +283,23 @@ simulated.
        time points (trtol, bypass, a longer step) moved the figures and were dropped.
      - ``calibrate``; the design notes hold the attempts, and ``signoff/pending`` the CI time.
    * - B3
-     - B3_TEXT
+     - The passes sharing each bit in turning order fixed the 43 Hz case but missed 5 % in
+       more cases across a sound at 0.25 of the mean swept from -400 to +400 Hz (10 Hz steps,
+       4 phases, analytic bench): 64, 35 and 42 of 324 at targets 10, 23.3 and 42 (worst about
+       10 %), against 40, 20 and 17 for the two passes one after the other. Corresponding slots
+       lie 8 tone periods apart, so a sound about 256 Hz off the tone is in antiphase between
+       them and pushes both passes the same way.
+     - serious
+     - Not fixed in this version. Freezing the trim in the periods that do not vote, and fewer
+       votes per slot, made the sweep no better (design notes). The trim's reversal fix (B4)
+       brought target 42 to 37 misses.
+     - ``logic_tb`` (the sweep of 0 to 1 kHz, 41 of 44 within 5 %, each miss listed);
+       ``make sound-case-analytic``.
    * - B4
      - The trim reversed with the step of the previous run: after several moves one way, the
        first move the other way stepped by up to 8 units.
      - minor
-     - B4_FIX
+     - The step restarts at 1 on every reversal.
      - ``logic_tb``.
    * - B5
      - A calibration that failed ended mid-scale with DONE high: with ``cmp`` stuck or random
@@ -296,7 +307,9 @@ simulated.
        the trim's range (0.6 of the mean at target 60 in the model) it ended 22 % off. The MCU
        is told that only 0 or 63 at DONE means that the target was out of reach.
      - minor
-     - B5_FIX
+     - The search ends at code 0 with DONE when the passes end at 0 and 63, which a comparison that
+       never votes leaves, or when the trim ends at a rail. A single silent bit is not a failure,
+       because a trial on the zero crossing can go without votes.
      - ``logic_tb``.
    * - B6
      - The balance loop does not balance the two half waves: the positive copy is about 1/76 of
