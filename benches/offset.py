@@ -40,6 +40,7 @@ BAND_B_CURRENT = "@m.xchan.xcomparator.xlb.msky130_fd_pr__nfet_01v8[id]"
 TCLK = 1 / 32768
 PERIOD = 8 * TCLK
 RELEASE = 0.1e-3
+SYNCHRONISER_CLOCKS = 2
 PROBE_CODE = 32
 SETTLE_PERIODS = 4
 CENTRE_PERIODS = 14
@@ -73,9 +74,10 @@ def estimate_code(freq, current, base=32, probe_code=PROBE_CODE):
     return steps // 2, steps % 2, gain, fc
 
 
-def edges(release=RELEASE):
-    """First tone rising edge: the first clock edge after reset is released."""
-    first = math.ceil((release - TCLK / 2) / TCLK)
+def edges(release=RELEASE, synchroniser=SYNCHRONISER_CLOCKS):
+    """First tone rising edge: the logic leaves reset on the synchroniser's last clock edge after
+    reset is released, and the tone rises on the next."""
+    first = math.ceil((release - TCLK / 2) / TCLK) + synchroniser
     return TCLK / 2 + first * TCLK
 
 

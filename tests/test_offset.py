@@ -187,3 +187,11 @@ def test_probe_is_in_quadrature_with_the_tone():
     probe = next(line for line in transient if line.startswith("bprobe"))
     assert f"cos(2*pi*4096*(time-{offset.edges():.9g}))" in probe
     assert window[1] - window[0] == pytest.approx(offset.SWEEP_PERIODS * offset.PERIOD)
+
+
+def test_first_tone_edge_follows_the_reset_synchroniser():
+    # reset released at 0.5 ms: first clock edge at 503.540 us, the tone rises two edges later
+    assert offset.edges(0.5e-3) == pytest.approx(564.5751953125e-6, abs=1e-12)
+    assert offset.edges(0.5e-3, synchroniser=0) == pytest.approx(503.5400390625e-6, abs=1e-12)
+    # a release just after an edge waits for the next one
+    assert offset.edges(offset.TCLK / 2 + 1e-9, synchroniser=0) == pytest.approx(1.5 * offset.TCLK, abs=1e-12)
