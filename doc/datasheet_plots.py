@@ -98,8 +98,15 @@ def envelope_step(spec):
 
 def calibration(spec, corner="tt"):
     data = measure.read_wrdata(spec / "calibrate" / corner / "calibrate_trace.txt")
-    time = data["time"] * 1e3
     vdd = max(data["v(done)"].max(), data["v(code5)"].max())
+
+    # linearize pads the trace with zeros to the transient's nominal stop, and the run itself ends
+    # with DONE high, so the trace ends where DONE first falls
+    high = data["v(done)"] > vdd / 2
+    rise = np.argmax(high)
+    end = rise + np.argmin(high[rise:]) if not high[rise:].all() else len(high)
+    data = {name: wave[:end] for name, wave in data.items()}
+    time = data["time"] * 1e3
 
     def word(prefix, bits):
         return sum((data[f"v({prefix}{bit})"] > vdd / 2).astype(int) << bit for bit in range(bits))

@@ -35,56 +35,64 @@ simulates its extracted netlist; the other blocks are schematics.
 
 ## Results
 
-Figures of the `signoff run signoff/channel.toml` of this version in `.ci/run` on a clean clone
-(2026-12-20), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot
-(ff, 1.95 V, 70 C, high MIM). Every figure comes from the extracted layout of the filter core with
-the other blocks as schematics. The worst corner is named, and mismatch rows use 30 fixed-seed
-samples. The verdict was SIGNOFF OPEN: every row of the locked limits that has a bench is met, and
-what stays open is listed in `signoff/pending`, the rows of the channel model, the logic bench and
-the logic's flow (not built yet) and the project's two rows of the comparison's offset in mismatch.
+Figures of the `signoff run signoff/channel.toml` of commit efef865 in `.ci/run` on a clean clone
+with an empty HOME (2026-12-21), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low
+MIM) and fast_hot (ff, 1.95 V, 70 C, high MIM). Every transistor figure comes from the extracted
+layout of the filter core with the other blocks as schematics. The worst corner is named, and
+mismatch rows use 30 fixed-seed samples. The model row compares the real-number model with the
+transistors at the same corner, and the logic rows come from Icarus and the OpenROAD flow. The
+verdict was SIGNOFF OPEN: every row of the specification is met, and what stays open is listed in
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Calibrated fc error, typical corner | -5 to 5 % | -0.05 % | tt | met |
 | Calibrated fc error, every corner | -5 to 5 % | -0.72 % | slow_cold | met |
-| Q at the code nearest 4.096 kHz | 3.2 to 4.8 | 4.02 | slow_cold | met, extracted |
+| Q at the code nearest 4.096 kHz | 3.2 to 4.8 | 3.87 | fast_hot | met, extracted |
 | Dynamic range at 3 % THD | at least 45 dB | 46.13 dB | slow_cold | met, extracted, 1.13 dB of margin |
 | Q sigma over mean, mismatch | at most 8 % | 3.15 % | slow_cold | met |
 | fc at code 2, mismatch | at most 4096 Hz | 3040 Hz | slow_cold | met |
 | fc at code 61, mismatch | at least 4096 Hz | 6215 Hz | slow_cold | met |
-| fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4997 Hz | fast_hot | met |
-| Envelope t90 after a 20 dB tone step | at most 3 ms | 1.84 ms | fast_hot | met |
-| Supply power after calibration | at most 1.5 uW | 1.05 uW | tt | met, without the logic's share |
+| Envelope t90 after a 20 dB tone step | at most 3 ms | 1.66 ms | fast_hot | met |
+| Supply power after calibration, with the logic's 4 nW | at most 1.5 uW | 1.05 uW | tt | met |
 | Smallest loop phase margin | at least 45 deg | 61.0 deg | slow_cold | met |
-| Comparison offset, mismatch (project rows) | at most 3 % | 4.13 %, 5.28 % | slow_cold, fast_hot | missed in 5 and 10 of 30 samples (listed) |
-| Comparison offset, typical (project row) | at most 3 % | 1.63 % | tt | met |
-| IENV in silence, mismatch (project rows) | at most 0.1026 nA, 0.1842 nA | 0.0206 nA, 0.0964 nA | slow_cold, fast_hot | met |
-| Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1558, 0.1026, 0.1842 nA | 0.105, 0.050, 0.164 nA | tt, slow_cold, fast_hot | met |
+| Model gain error at five tones | at most 1 dB | 0.157 dB | slow_cold | met, model against extracted |
+| Logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | Icarus | met |
+| Logic flow: routing violations | 0 | 0 | OpenROAD | met |
+| Logic flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.099 ns (hold, fast) | OpenROAD | met |
+| fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4997 Hz | fast_hot | met |
+| Comparison offset, typical (project row) | at most 3 % | 1.62 % | tt | met |
+| Comparison offset, mismatch (project rows) | at most 3 % | 4.00 %, 5.63 % | slow_cold, fast_hot | missed in 2 and 4 of 30 samples (listed) |
+| IENV in silence, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.022, 0.098 nA | slow_cold, fast_hot | met |
+| Peak IENV over 10 ms after hold falls, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.026, 0.105 nA | slow_cold, fast_hot | met |
+| Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1389, 0.0783, 0.1743 nA | 0.034, 0.016, 0.082 nA | tt, slow_cold, fast_hot | met |
+| Output expander gm UT / ID (project row) | at least 0.70 | 0.598 | slow_cold | missed (listed) |
+| Logic power after DONE (project row) | at most 4 nW | 3.04 nW | tt Liberty | met |
+| Smallest loop phase margin at ss, 1.95 V, 0 C (`signoff/crossing.toml`) | at least 45 deg | 56.0 deg | crossing | met |
 | Dynamic range, stretch | at least 55 dB | 46.13 dB | slow_cold | missed (stretch) |
 | Supply power, stretch | at most 0.8 uW | 1.05 uW | tt | missed (stretch) |
-| Model gain error | at most 1 dB | none | | pending: no model yet |
-| Logic bench and reset test | 0 failures | none | | pending: no logic bench yet |
-| Logic flow: routing and slack | no violation, no negative slack | none | | pending: no flow yet |
 
 The limits of the IENV rows are half of the weak tone's IENV of the envelope bench at that corner
-(the tone 30 dB below its 3 % THD amplitude), as `signoff/channel.toml` states. After this run
-the limits at tt and fast_hot were tightened to the weak tone of the extracted core (0.1665 to
-0.1558 nA and 0.1927 to 0.1842 nA), which the figures above meet. The calibration set
-code 24 at tt, 19 plus the half unit at slow_cold and 35 at fast_hot, and raised DONE 39.57 ms after
-the supply ramp began (reset released at 0.5 ms). The dynamic range takes its noise from .noise,
-because ngspice has no periodic noise analysis and its devices are silent in transient; after
-calibration nothing in the channel is clocked. At the trough of the 3 % THD tone the MIC pole lies
-at 20.1 fc or more (slow_cold).
+(the tone 30 dB below its 3 % THD amplitude), as `signoff/channel.toml` states. The calibration set
+code 24 at tt, 19 plus the half unit at slow_cold and 34 plus the half unit at fast_hot, and raised
+DONE 39.63 ms after the supply ramp began (reset released at 0.5 ms). The dynamic range takes its
+noise from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+transient; after calibration nothing in the channel is clocked. At the trough of the 3 % THD tone
+the MIC pole lies at 20.1 fc or more (slow_cold). The logic bench tolerates a comparison offset of
+0.4 of the band mean and keeps 41 of 44 cases of a steady sound swept from 0 to 1 kHz off the tone
+within 5 %, each miss listed in its output.
 
 The drawn core passes its own `signoff run signoff/abc_filter_core.toml` with SIGNOFF PASS: no DRC
 error in KLayout or Magic, LVS matched by netgen, and Q of the core alone between 3.56 and 4.20 over
-30 samples at each corner. The corner closure (`make crossings`, `make calibrate-mismatch`) is
-recorded in `doc/closure.md`.
+30 samples at each corner. `signoff/crossing.toml` keeps the one crossing of the specification's
+ranges that once missed a row, and ended SIGNOFF PASS. The corner closure (`make crossings`,
+`make calibrate-mismatch`, `make sound-case`) is recorded in `doc/closure.md`, and the datasheet is
+`doc/datasheet.md`.
 
-CI took 84 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME), against an aim of
-30 minutes: the two offset rows run 60 transients of about 4.5 minutes of CPU each, and calibrate
-takes about 25 minutes of CPU per corner. That overrun stands in `signoff/pending`, and so does
-the one row that the crossings missed, the rectifier's balance loop at ss, 1.95 V, 0 C.
+CI took 81 minutes on 8 cores, against an aim of 30 minutes. The two offset rows run 60
+transients of about 6 minutes of CPU each, and calibrate takes about 35 minutes of CPU per corner.
+Three attempts to cut their time points moved the figures (design notes), so the overrun stands in
+`signoff/pending`.
 
 ## Use
 

@@ -37,19 +37,20 @@ row stability_high_supply_cold of `signoff/crossing.toml`, which CI runs.
 
 ## Calibration in mismatch
 
-`make calibrate-mismatch SAMPLES=2` on 2026-12-20, the first 2 of the 30 fixed-seed samples at
-each corner, run as two `signoff sim` calls side by side. The whole circuit starts from a VDD ramp
-with its logic in d_cosim, and the .ac of the setting found runs on the same chip (the same cells
-in the same order). Each sample takes about 25 minutes of CPU, so the full 30 at both corners were
-not run in this version and stand in `signoff/pending`. The tables were printed by
-`benches/summarise.py` from the run folders.
+`make calibrate-mismatch SAMPLES=2`, the first 2 of the 30 fixed-seed samples at each corner, run
+as two `signoff sim` calls side by side on 2026-12-21 with the search that shares each bit
+between the passes (commit efef865). The whole circuit starts from a VDD ramp with its logic in
+d_cosim, and the .ac of the setting found runs on the same chip (the same cells in the same
+order). Each sample takes about 35 minutes of CPU, so the full 30 at both corners were not run in
+this version and stand in `signoff/pending`. The tables were printed by `benches/summarise.py`
+from the run folders.
 
 At slow_cold:
 
 | Sample | fc_err_pct | code | half | repeats | t_done_ms | Status |
 |---|---|---|---|---|---|---|
-| 1 | -0.9374 | 24 | 1 | 0 | 39.566 | met |
-| 2 | -0.3303 | 24 | 0 | 0 | 39.566 | met |
+| 1 | -0.9374 | 24 | 1 | 0 | 39.6271 | met |
+| 2 | -0.3303 | 24 | 0 | 0 | 39.6271 | met |
 
 0 of 2 samples missed
 
@@ -57,19 +58,17 @@ At fast_hot:
 
 | Sample | fc_err_pct | code | half | repeats | t_done_ms | Status |
 |---|---|---|---|---|---|---|
-| 1 | 0.0815 | 40 | 1 | 0 | 39.566 | met |
-| 2 | -0.1139 | 39 | 1 | 0 | 39.566 | met |
+| 1 | 0.0815 | 40 | 1 | 0 | 39.6271 | met |
+| 2 | -0.1139 | 39 | 1 | 0 | 39.6271 | met |
 
 0 of 2 samples missed
 
-These runs used the search of that day, whose two passes ran one after the other; the search
-that shares each bit between the passes came later and has not been run in mismatch on
-transistors.
-
-No sample repeated its pass pair, and DONE rose at 39.566 ms in each. The runs without mismatch of
-the same targets gave -0.72 % (code 19 and the half unit) at slow_cold and +0.18 % (code 35) at
-fast_hot. The peak IENV from DONE to DONE + 10 ms was 0.061 and 0.065 nA in the slow_cold samples
-and 0.151 and 0.177 nA in the fast_hot samples, below the rows' limits at those corners.
+No sample repeated its pass pair, and DONE rose at 39.627 ms in each. The runs without mismatch of
+the same targets gave -0.72 % (code 19 and the half unit) at slow_cold and -0.53 % (code 34 and
+the half unit) at fast_hot. The peak IENV from DONE to DONE + 10 ms was 0.023 and 0.019 nA in the
+slow_cold samples and 0.110 and 0.095 nA in the fast_hot samples, below the rows' limits at those
+corners (0.0783 and 0.1743 nA). The same four samples with the earlier search, whose passes ran
+one after the other (2026-12-20), found the same settings.
 
 ## Steady tone during calibration
 

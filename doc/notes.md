@@ -270,7 +270,9 @@ with mirrored arrays, a NOR latch and the accelerating trim. In the sign-off run
 3 %, and 0.81 to 5.28 % at fast_hot, 10 above; at tt without mismatch 1.63 %. The residual comes
 from the trim still stepping two to three units as the read pass crosses the mean, so some periods
 do not vote, and from the mean copy's ripple in quadrature, about 1.7 % at tt. The rows stand in
-the pending list.
+the pending list. In the sign-off run of efef865, after the trim step was made to restart at 1 on
+a reversal (and with the envelope's devices ahead of the comparator redrawn), the rows gave 1.24 to
+4.00 % at slow_cold, 2 samples above 3 %, and 0.77 to 5.63 % at fast_hot, 4 above; at tt 1.62 %.
 
 ## Channel model off by 0.68 dB above fc
 

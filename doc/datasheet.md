@@ -1,0 +1,177 @@
+# analogbandchannel datasheet
+
+analogbandchannel is one always-on band channel of a silicon-cochlea spectrum analyser, a hard
+macro for a SKY130 microcontroller. The signal current of a MEMS microphone enters a class-A PMOS
+diode, passes a second-order log-domain resonant low-pass with a Q of 4, and is full-wave rectified
+and peak-detected into an envelope current (IENV) that the MCU compares against its own threshold
+for wake-on-sound. At start-up the channel tunes its centre frequency fc to CLK/8 = 4.096 kHz by
+itself and reports the 6-bit code it found with a done flag. Supply is 1.5 to 1.95 V over 0 to
+70 C.
+
+## Block diagram
+
+```
+                 IREF 50 nA
+                     |
+                 abc_bias ------ unit currents to every block
+                     |
+ MIC --+-- abc_input --vin--> abc_filter --band_a--> abc_envelope --> IENV
+       |      ^ tone             ^     |  band_b         | mean   ^ hold
+       |      |                idac    +---------> abc_comparator <-+
+       |      |                  |                   |     ^
+       |      |               abc_dac <-code, half   cmp   strobe
+       |      |                  ^                   |     |
+ CLK, RST_N --> abc_calibration --> tone, strobe, cal_en, hold, trim, half, CODE[5:0], DONE
+```
+
+| Block | Function |
+|---|---|
+| abc_bias | mirrors IREF into the unit currents of every block |
+| abc_input | class-A PMOS diode at MIC (120 nA), its copy into the filter, and the switched tone pair |
+| abc_dac | 6-bit binary-weighted current DAC on a base of 32 units, plus a half unit |
+| abc_filter | pre-biased log-domain low-pass in subthreshold NMOS, two 30 pF MIM state capacitors, and its output expander with two band copies |
+| abc_envelope | mean tracker, full-wave rectifier with a balance loop, peak detector and IENV output mirror |
+| abc_comparator | StrongARM comparator with diode-connected loads, its reference a mirrored copy of the band mean with a 6-bit trim |
+| abc_calibration | calibration state machine, synthesised on sky130_fd_sc_hd, clock gated after DONE |
+
+Q is set by a 4:1 ratio of unit devices that carry the time-constant and damping currents, both
+mirrored from the DAC output, so it holds as the code moves. fc follows the DAC current, so
+fc = fc_unit (N_base + code + half/2) with N_base near 32.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.5 to 1.95 V |
+| MIC | in | microphone signal current into the input PMOS diode node |
+| IREF | in | 50 nA reference current, sunk by the macro |
+| CLK | in | 32.768 kHz clock |
+| RST_N | in | active-low reset; calibration starts when it is released |
+| IENV | out | envelope current, sourced, compliance 0 to VDD - 0.4 V, valid while DONE is high |
+| CODE[5:0] | out | calibrated DAC code |
+| DONE | out | calibration finished; IENV is valid |
+
+CODE and DONE are standard-cell outputs of the VDD domain.
+
+## Calibration
+
+Calibration is phase-quadrature tuning. The logic drives a square tone at CLK/8 into MIC through
+the tone pair, which sinks the tone current in one half period and sources it in the other. A
+second-order low-pass lags 90 degrees at resonance, so at fc the band current crosses its mean two
+clocks after the tone's rising edge. The comparator is strobed there and half a tone period later,
+and the logic runs a successive approximation on the DAC from the MSB.
+
+After RST_N is released, a two-flop synchroniser lets the logic leave reset on the second
+rising CLK edge. The logic raises cal_en and hold and lets the filter, the mean copy and the
+reference trim settle for 32 tone periods. The comparator is strobed two clocks after each rising
+tone edge (phase 2) and two clocks after each falling one (phase 6), and the trim moves the
+reference whenever both reads of a period agree. The search then decides the six bits from the
+MSB. Each bit takes 16 tone periods, 8 for pass a and 8 for pass b, whose tone and decision sense
+are inverted, and the order of the two slots turns with every bit (a b, b a, a b) so that a steady
+sound near the tone cancels between them. A period votes only when its two reads disagree, and
+the first two periods of a slot do not vote while the filter settles. If the codes of the two
+passes differ by more than 2, the search repeats, at most twice. If the passes end at 0 and 63,
+which a comparison that never votes leaves, or the trim ends at a rail, the search ends at code 0.
+
+| Phase | Length | cal_en | hold | Tone and strobes |
+|---|---|---|---|---|
+| Reset release | 3 clocks | low | low | off |
+| Settle | 32 tone periods (7.81 ms) | high | high | running, trim only |
+| Search | 6 bits of 16 tone periods (23.44 ms), plus 23.44 ms for each repeat | high | high | running, pass b inverted |
+| Hold | 32 tone periods (7.81 ms) | low | high | off |
+| Done | until reset | low | low | off, clock gated |
+
+The half unit places the final setting at (c1 + c2 + 1)/2 codes, which centres the quantisation
+error at plus or minus half a code. A code of 0 or 63 at DONE tells the MCU that 4.096 kHz lay
+outside the DAC's reach. After DONE the logic's clock is gated and the channel carries no clocked
+circuit.
+
+![Calibration at tt](calibration.png)
+
+Calibration at tt in the sign-off run (calibrate bench, extracted core, logic in d_cosim). The supply ramps over 0.2 ms and RST_N is released at 0.5 ms. The upper plot shows the DAC setting, the reference trim and cal_en, and the lower one IENV and DONE.
+
+## Electrical characteristics
+
+Figures of the sign-off run of commit efef865 (`signoff run signoff/channel.toml` in `.ci/run` on
+a clean clone, 2026-12-21) over tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot
+(ff, 1.95 V, 70 C, high MIM), unless a row names another source. Transistor figures come from the
+extracted layout of the filter core with the other blocks as schematics. Mismatch figures cover 30
+fixed-seed samples.
+
+| Parameter | Conditions | Min | tt | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Supply voltage | | 1.5 | 1.8 | 1.95 | V | |
+| Temperature | | 0 | 27 | 70 | C | |
+| IREF | sunk, source resistance at least 10 GOhm | | 50 | | nA | |
+| Calibrated fc error from 4.096 kHz | every corner | -0.72 | -0.05 | -0.53 | % | extracted core |
+| Calibrated fc error, mismatch | first 2 of 30 samples at slow_cold and fast_hot | -0.94 | | 0.08 | % | extracted core, `make calibrate-mismatch` |
+| Calibration time, RST_N release to DONE | no repeat | | 39.13 | 86.0 | ms | logic; max with two repeats |
+| fc per DAC unit, fc_unit | tt | | 70.8 | | Hz | model bench fit |
+| DAC base, N_base | tt | | 34.6 | | units | model bench fit |
+| Q | code nearest 4.096 kHz | 3.87 | 3.98 | 4.02 | | extracted core |
+| Q sigma over mean | slow_cold, mismatch | | | 3.15 | % | extracted core |
+| fc at code 2 | slow_cold, mismatch | | | 3040 | Hz | extracted core |
+| fc at code 61 | slow_cold and fast_hot, mismatch | 4997 | | | Hz | extracted core |
+| Input amplitude at 3 % THD | tone at fc | 57.4 | 60.0 | 64.4 | nA | extracted core |
+| Dynamic range | 3 % THD over noise from 100 Hz to 20 kHz | 46.13 | 47.21 | | dB | extracted core, noise from .noise |
+| Envelope t90 | tone at fc steps from 30 to 10 dB below 3 % THD | 1.12 | 1.39 | 1.66 | ms | extracted core |
+| Envelope release time constant | tt | | 33.6 | | ms | model bench fit |
+| IENV, weak tone | 30 dB below 3 % THD | 0.158 | 0.282 | 0.354 | nA | extracted core |
+| IENV in silence | mismatch, slow_cold and fast_hot | | | 0.098 | nA | extracted core |
+| IENV peak from DONE to DONE + 10 ms | every corner | | 0.034 | 0.082 | nA | extracted core |
+| Supply power after DONE | quiet input, with the logic | 0.78 | 1.05 | 1.26 | uW | extracted core and flow |
+| Logic power after DONE | clock gated, tt Liberty | | 3.04 | | nW | flow |
+| Smallest loop phase margin | every loop and corner | 61.0 | 63.1 | | deg | extracted core |
+| Model gain error | fc/2 to 2 fc, five tones | | 0.115 | 0.157 | dB | model against extracted core |
+| Comparison offset after trim | tone running | | 1.62 | 5.63 | % of band mean | extracted core; max over mismatch |
+| Filter core area | | | 500.8 x 200.6 | | um | layout |
+
+The min and max columns give the extremes over the corners. Power is the supply current over the
+last millisecond of the calibrate run times VDD, plus the flow's bound of 4 nW for the logic.
+
+## Typical curves
+
+![Band response at the calibrated code](response.png)
+
+Band current over MIC current at the code nearest 4.096 kHz at each corner (ac bench, extracted core, sign-off run).
+
+![fc against code](fc_code.png)
+
+fc before calibration at the codes that the ac and model benches simulated at each corner (sign-off run, extracted core).
+
+![Envelope step](envelope_step.png)
+
+IENV when a tone at fc steps from 30 to 10 dB below its 3 % THD amplitude at 4 ms (envelope bench, sign-off run, extracted core). The first millisecond is the start of the weak tone.
+
+## Application notes
+
+**Reference current.** IREF sets every current in the macro, so fc before calibration, Q, power
+and the IENV scale all follow it. It must be sunk from a source with at least 10 GOhm of output
+resistance, because a 100 MOhm shunt from VDD would add 13 nA (28 %). Its error moves fc by the
+same fraction, which calibration removes, but it moves power and the IENV scale with it.
+
+**Microphone.** The microphone's signal current enters MIC, a PMOS diode node at about one V_SG
+below VDD. The benches model the microphone as a current source with 2 pF in parallel and 0.5 pF
+of pin and routing. The class-A diode carries 120 nA, so the input stays linear up to about 60 nA
+of signal amplitude at fc (3 % THD at 57 to 64 nA over the corners). More shunt capacitance lowers
+the MIC pole, which lies above 20 fc at the trough of the 3 % THD tone with 2.5 pF. The phase that
+this pole adds at fc is absorbed by the calibration, because the tone enters at MIC.
+
+**Reading IENV.** IENV is sourced and must see a load between 0 V and VDD - 0.4 V. The benches
+load it with 2 pF in parallel with 10 MOhm, which gives a voltage of 10 mV per nA. It rises
+within about 2 ms after a tone at fc steps up by 20 dB and falls with a release time of about
+34 ms. In silence it stays below about 0.1 nA in every mismatch sample. It should be read only
+while DONE is high: during calibration the peak detector is held at zero.
+
+**Start-up.** Every current is mirrored from IREF, so no block has a zero-current state to escape.
+RST_N should be held low until VDD and IREF have settled. Release of RST_N is taken by the logic
+asynchronously, so it should be released clear of a rising CLK edge.
+
+## Layout
+
+![Layout of the filter core](abc_filter_core.png)
+
+The filter core (abc_filter_core) is drawn by a Magic script from the kit's device generators and
+measures 500.8 x 200.6 um. Its exponential devices lie in common-centroid rows with dummies, and
+its two 30 pF state capacitors are eight cap_mim_m3_1 units in one common-centroid array. The
+other blocks are schematics in this version.
