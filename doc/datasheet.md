@@ -161,11 +161,13 @@ this pole adds at fc is absorbed by the calibration, because the tone enters at 
 load it with 2 pF in parallel with 10 MOhm, which gives a voltage of 10 mV per nA. It rises
 within about 2 ms after a tone at fc steps up by 20 dB and falls with a release time of about
 34 ms. In silence it stays below about 0.1 nA in every mismatch sample. It should be read only
-while DONE is high: during calibration the peak detector is held at zero.
+while DONE is high. During calibration it carries the envelope of the calibration tone, up to
+about 25 nA, and while hold is high a fast release brings the detector back to its quiet level,
+so IENV stays near that level from DONE on (at most 0.082 nA over the next 10 ms).
 
 **Start-up.** Every current is mirrored from IREF, so no block has a zero-current state to escape.
-RST_N should be held low until VDD and IREF have settled. Release of RST_N is taken by the logic
-asynchronously, so it should be released clear of a rising CLK edge.
+RST_N should be held low until VDD and IREF have settled. It is asserted asynchronously and
+released through a two-flop synchroniser on CLK, so its release may come at any time.
 
 ## Layout
 
