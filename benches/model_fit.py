@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+import measure
+
 PARAMETERS = ("fc_unit_hz", "n_base", "q", "pole_hz", "gain_dc", "band_dc_na", "tone_na", "trim_step", "mean_hz",
               "attack_ms", "release_ms", "ienv_gain")
 
@@ -156,24 +158,9 @@ def read_parameters(path):
 
 
 def read_record(path, columns):
-    """Columns of the model testbench's record, with its header checked."""
-    path = Path(path)
-    lines = path.read_text().splitlines()
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data")
-    names = lines[0].split()
-    if any(name not in names for name in columns):
-        raise ValueError(f"{path}: header {names} lacks some of {columns}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields under {len(names)} names")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: non-numeric field") from None
-    table = np.array(rows)
-    if not np.isfinite(table).all():
-        raise ValueError(f"{path}: non-finite value")
-    return {name: table[:, names.index(name)] for name in columns}
+    """Columns of the model testbench's record, with its header checked; the record has the form of
+    an ngspice wrdata file of real vectors."""
+    table = measure.read_wrdata(path)
+    if any(name not in table or np.iscomplexobj(table[name]) for name in columns):
+        raise ValueError(f"{path}: header {list(table)} lacks some of {columns}")
+    return {name: table[name] for name in columns}
