@@ -103,7 +103,7 @@ fixed-seed samples.
 | Supply voltage | | 1.5 | 1.8 | 1.95 | V | |
 | Temperature | | 0 | 27 | 70 | C | |
 | IREF | sunk, source resistance at least 10 GOhm | | 50 | | nA | |
-| Calibrated fc error from 4.096 kHz | every corner | -0.72 | -0.05 | -0.53 | % | extracted core |
+| Calibrated fc error from 4.096 kHz | every corner | -0.72 | -0.05 | -0.05 | % | extracted core |
 | Calibrated fc error, mismatch | first 2 of 30 samples at slow_cold and fast_hot | -0.94 | | 0.08 | % | extracted core, `make calibrate-mismatch` |
 | Calibration time, RST_N release to DONE | no repeat | | 39.13 | 86.0 | ms | logic; max with two repeats |
 | fc per DAC unit, fc_unit | tt | | 70.8 | | Hz | model bench fit |
