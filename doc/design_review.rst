@@ -304,8 +304,8 @@ simulated.
      - The step restarts at 1 on every reversal.
      - ``logic_tb``.
    * - B5
-     - A calibration that failed ended mid-scale with DONE high: with ``cmp`` stuck or random
-       no period votes, and after two repeats the setting was code 32; with an offset beyond
+     - A calibration that failed ended mid-scale with DONE high: with ``cmp`` stuck no period
+       votes, and after two repeats the setting was code 32; with an offset beyond
        the trim's range (0.6 of the mean at target 60 in the model) it ended 22 % off. The MCU
        is told that only 0 or 63 at DONE means that the target was out of reach.
      - minor
@@ -323,3 +323,46 @@ simulated.
        settles within 3 ms), and matching the copies raises the loop's positive-path gain four-
        to ninefold, which needs the balance loop closed again at every corner and crossing.
      - ``envelope`` and ``loops``.
+
+Review of the late fixes
+------------------------
+
+The fixes of B1, B4 and B5 and a reset synchroniser (two flops on the gated clock, asynchronous
+assertion, synchronous release) were reviewed in the same way, with held-out runs of the logic
+around the channel model and decks built on the release bench. A loud calibration tone (8.3 to
+8.6 nA of IENV) was forgotten within the hold at slow_cold and fast_hot (0.016 and 0.083 nA over
+the 10 ms after ``hold`` fell, against 0.0783 and 0.1743 nA), reset pulses of 0.5 ns to 30 us after
+DONE restarted the calibration with the gate closed, and a trim that overshot to its rail on the
+way recovered with the right code. A sound present when ``hold`` falls, the hold switch's leakage
+at fast_hot and mismatch were not run. The items below were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A comparison driven by noise still ends mid-scale with DONE high. With ``cmp`` drawn at
+       random at every strobe (fixed seeds 1 to 12, target 24.13), 11 of 12 runs ended at codes
+       20 to 61 (fc -6.95 to +62.2 %), because random reads disagree within a period about half
+       the time and so do vote, and the passes never end at exactly 0 and 63.
+     - serious
+     - Not fixed in this version, which was signed off before the finding. The next step ends at
+       code 0 also when the passes are still more than 2 codes apart after the last repeat (6 of
+       the 11), and flags a pass whose bits were decided by tallies near zero, with a
+       random-comparator case in ``logic_tb``.
+     - None yet.
+   * - D2
+     - A calibration that converged is declared failed when the trim finishes at a rail: at target
+       24.13 offsets of -0.458 and +0.475 of the mean ended at code 0 (fc -40.8 %), where the same
+       logic without the rail test ended within half a code. The offsets tolerated shrink from
+       about 0.48 to 0.44 to 0.48 of the mean, far out in the offset's spread.
+     - minor
+     - Not fixed in this version. The next step flags a trim failure only when a move was clamped
+       at the rail during the last bit.
+     - None yet.
+
