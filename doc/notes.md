@@ -353,3 +353,14 @@ both passes the same way. In the analytic bench (a sound at 0.25 of the mean, -4
 40, 20 and 17 for the earlier two-pass search, while the 43 Hz case that the earlier search
 missed now lands within 2.4 %. Freezing the trim in the periods that do not vote, and fewer votes
 per slot, did not help. The model bench's sweep of 0 to 1 kHz keeps 41 of 44 cases within 5 %.
+
+## Failure rule blind to a noisy comparison
+
+A review of the failure rule ran the logic around the model with cmp drawn at random at every
+strobe (seeds 1 to 12). Random reads disagree within a period about half the time, so periods do
+vote, the passes never end at exactly 0 and 63, and 11 of 12 runs ended with DONE high at codes
+20 to 61. The same review found the rail test too eager: a trim that finishes at its rail after
+converging (offsets of -0.458 and +0.475 of the mean at target 24.13) ends the calibration at
+code 0. Neither is fixed in this version; the next step ends at code 0 when the passes are still
+more than 2 codes apart after the last repeat or decided their bits by tallies near zero, and
+flags the trim only when a move was clamped at the rail in the last bit.
