@@ -345,19 +345,15 @@ module abc_calibration_tb;
     missed += !passed;
 
     // comparison that never works: cmp stuck low, stuck high, or an offset beyond the trim's range
-    force dut.cmp = 1'b0;
-    calibrate(TT_TARGET, 0.0, 0.0, TARGET_HZ, 0.0);
-    release dut.cmp;
-    passed = result_done && (result_code == 0 || result_code == 63) && result_half == 0;
-    report("cmp_stuck_low", TT_TARGET, 0.0, 0.0, 0.0, passed);
-    missed += !passed;
-
-    force dut.cmp = 1'b1;
-    calibrate(TT_TARGET, 0.0, 0.0, TARGET_HZ, 0.0);
-    release dut.cmp;
-    passed = result_done && (result_code == 0 || result_code == 63) && result_half == 0;
-    report("cmp_stuck_high", TT_TARGET, 0.0, 0.0, 0.0, passed);
-    missed += !passed;
+    for (int level = 0; level <= 1; level++) begin
+      if (level) force dut.cmp = 1'b1;
+      else force dut.cmp = 1'b0;
+      calibrate(TT_TARGET, 0.0, 0.0, TARGET_HZ, 0.0);
+      release dut.cmp;
+      passed = result_done && (result_code == 0 || result_code == 63) && result_half == 0;
+      report(level ? "cmp_stuck_high" : "cmp_stuck_low", TT_TARGET, 0.0, 0.0, 0.0, passed);
+      missed += !passed;
+    end
 
     for (int sign = 1; sign >= -1; sign -= 2) begin
       calibrate(60.0, sign * 0.6, 0.0, TARGET_HZ, 0.0);

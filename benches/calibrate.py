@@ -1,5 +1,6 @@
 """Start-up calibration of the whole channel with its logic, then fc at the setting found."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
+import offset
 
 OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 TRACE = "code5 code4 code3 code2 code1 code0 half cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
@@ -21,7 +23,7 @@ LOGIC_POWER_UW = 0.004
 
 # the logic's sequence in tone periods of 8 clocks, after two clocks of reset synchroniser and one
 # of start: settle, a pair of passes of 6 bits of 8 periods, hold; each repeat adds a pair of passes
-SEQUENCE_CLOCKS = 2 + 1 + 8 * (32 + 2 * 6 * 8 + 32)
+SEQUENCE_CLOCKS = offset.SYNCHRONISER_CLOCKS + 1 + 8 * (32 + 2 * 6 * 8 + 32)
 PAIR_CLOCKS = 8 * 2 * 6 * 8
 
 # room for two repeats of the pass pair; the run stops AFTER_DONE_MS after DONE
@@ -29,14 +31,13 @@ STOP_MS = float(os.environ.get("CALIBRATE_STOP_MS", "100"))
 
 # with CALIBRATE_SOUND set, a steady tone at fc 20 dB below the calibration tone's fundamental (6
 # units of 5 nA), in quadrature with it, where it moves the strobe's reading most
-SOUND_NA = 0.1 * 4 / 3.141592653589793 * 30.0
+SOUND_NA = 0.1 * 4 / math.pi * 30.0
 
 
 def sound():
-    from offset import edges
     if not os.environ.get("CALIBRATE_SOUND"):
         return []
-    phase = (90 - 360 * channel.TARGET_HZ * edges(RELEASE_MS * 1e-3)) % 360
+    phase = (90 - 360 * channel.TARGET_HZ * offset.edges(RELEASE_MS * 1e-3)) % 360
     return [f"isound 0 mic sin(0 {SOUND_NA:.4g}n {channel.TARGET_HZ:g} 0 0 {phase:.3f})"]
 
 
@@ -53,8 +54,7 @@ def cells():
 
 def logic():
     """The fsm in d_cosim: inputs through bridges, outputs to the macro's own buffers."""
-    from offset import edges, strobe_grid
-    return strobe_grid(edges(RELEASE_MS * 1e-3) + 2 / 32768, STOP_MS * 1e-3) + [
+    return offset.strobe_grid(offset.edges(RELEASE_MS * 1e-3) + 2 * offset.TCLK, STOP_MS * 1e-3) + [
         ".param tclk={1/32768}",
         "vmcu vmcu 0 {vdd}",
         "vclk_src clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})",
