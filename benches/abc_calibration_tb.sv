@@ -12,6 +12,7 @@ module abc_calibration_tb;
   localparam real SOUND_LEVEL = 0.25;
   localparam real OFFSET_BAR = 0.03;
   localparam int RELEASE_CLOCKS = 3;
+  localparam int NOISE_SEEDS = 12;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
@@ -49,7 +50,7 @@ module abc_calibration_tb;
   bit result_done;
   real result_setting, result_fc_error, result_done_ms;
   int part, parts, case_index;
-  int failures, x_after_reset, sound_cases, sound_within;
+  int failures, x_after_reset, sound_cases, sound_within, noise_cases, noise_caught;
   bit reset_seen, clock_running;
 
   // clock, stopped while low
@@ -69,6 +70,15 @@ module abc_calibration_tb;
     else
       model.sound_na = 0.0;
   end
+
+  // a comparison driven by noise: a fresh random read at each strobe, from a fixed seed
+  bit noise_on;
+  logic noise_read;
+  integer noise_state;
+
+  always @(posedge strobe)
+    if (noise_on)
+      noise_read = $random(noise_state) & 1;
 
   // unknown output bits, from the first reset on
   logic [17:0] outputs;
@@ -240,7 +250,7 @@ module abc_calibration_tb;
 
   // comparison offset, both signs; tolerated while the setting stays within half a code
   task automatic run_offsets;
-    real offsets[9] = '{0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0};
+    real offsets[12] = '{0.05, 0.1, 0.2, 0.3, 0.4, 0.44, 0.46, 0.48, 0.5, 0.6, 0.8, 1.0};
     real tolerated;
     bit passed, holding;
     tolerated = 0.0;
@@ -277,6 +287,30 @@ module abc_calibration_tb;
       end
     $display("sound_cases = %0d", sound_cases);
     $display("sound_within = %0d", sound_within);
+  endtask
+
+  // a comparison that reads noise must end at code 0 with DONE, not at a setting that looks valid
+  task automatic run_noise;
+    bit passed;
+    for (int seed = 1; seed <= NOISE_SEEDS; seed++) begin
+      if (!mine())
+        continue;
+      noise_state = seed;
+      noise_read = 1'b0;
+      noise_on = 1'b1;
+      force dut.cmp = noise_read;
+      calibrate(TT_TARGET, 0.0, 0.0, TARGET_HZ, 0.0);
+      release dut.cmp;
+      noise_on = 1'b0;
+      passed = result_done && result_code == 0 && result_half == 0;
+      report("noise", TT_TARGET, 0.0, 0.0, 0.0, passed);
+      if (!passed)
+        $display("miss noise seed %0d ended at code %0d half %0d done %0d", seed, result_code, result_half, result_done);
+      noise_cases++;
+      noise_caught += passed;
+    end
+    $display("noise_cases = %0d", noise_cases);
+    $display("noise_caught = %0d", noise_caught);
   endtask
 
   // resets, a stopped clock and targets out of reach
@@ -400,6 +434,8 @@ module abc_calibration_tb;
       run_offsets();
     if (group == "all" || group == "sound")
       run_sound();
+    if (group == "all" || group == "noise")
+      run_noise();
 
     $display("trim_jumps = %0d", trim_jumps);
     failures += trim_jumps;

@@ -18,6 +18,7 @@ JOBS = [
     ["+group=offset"],
     ["+group=control"],
     ["+group=targets"],
+    ["+group=noise"],
 ]
 WORKERS = 2
 RUN_MINUTES = 5
@@ -26,6 +27,10 @@ RUN_MINUTES = 5
 # one more miss and no more
 SOUND_BAR = 0.9
 C1_OFFSET_HZ = 43.0
+
+# a comparison that reads noise must end at code 0; all 12 seeds did when the rule was written, and
+# the bar leaves room for two misses
+NOISE_BAR = 10
 
 CASE = re.compile(r"^case (\w+) (.*) verdict (pass|miss)$")
 FIELD = re.compile(r"(\w+) (-?[0-9.]+)")
@@ -71,6 +76,15 @@ def sound_verdict(cases):
     return fraction, failed, [case for case in sound if not case["passed"]]
 
 
+def noise_verdict(cases):
+    """(caught, failed check) of the noise cases: each must end at code 0, half 0, with DONE."""
+    noise = [case for case in cases if case["group"] == "noise"]
+    if not noise:
+        raise ValueError("no noise cases in the output")
+    caught = sum(case["passed"] for case in noise)
+    return caught, int(caught < NOISE_BAR)
+
+
 def combine(outputs):
     """Totals over the runs of every job."""
     cases, failures, x_after_reset, groups, tolerated = [], 0, 0, {}, None
@@ -91,9 +105,11 @@ def combine(outputs):
             raise ValueError(f"no {group} line in the output")
     fraction, sound_failed, misses = sound_verdict(cases)
     groups["failures_sound"] = sound_failed
-    return {"failures": failures + sound_failed, "x_after_reset": x_after_reset, "groups": groups,
+    caught, noise_failed = noise_verdict(cases)
+    groups["failures_noise"] = noise_failed
+    return {"failures": failures + sound_failed + noise_failed, "x_after_reset": x_after_reset, "groups": groups,
             "sound_within_5pct": fraction, "offset_tolerated": tolerated, "misses": misses,
-            "cases": cases}
+            "noise_caught": caught, "cases": cases}
 
 
 def run_job(binary, arguments):
@@ -129,13 +145,14 @@ def main():
         print(f"note: sound miss at {case['sound_hz']:g} Hz, phase {case['phase']:g} deg: "
               f"fc {case['fc_error_pct']:+.2f} %, code {int(case['code'])} half {int(case['half'])}")
     for case in result["cases"]:
-        if case["group"] != "sound" and not case["passed"]:
+        if case["group"] not in ("sound", "noise") and not case["passed"]:
             print(f"note: {case['group']} miss at target {case['target']:g}, offset {case['offset']:g}: "
                   f"setting {case['code'] + 0.5 * case['half']:g} against {case['zero']:g}")
     for name, count in sorted(result["groups"].items()):
         print(f"{name} = {count}")
     print(f"sound_within_5pct = {result['sound_within_5pct']:.4f}")
     print(f"offset_tolerated = {result['offset_tolerated']:.3f}")
+    print(f"noise_caught = {result['noise_caught']}")
     print(f"failures = {result['failures']}")
     print(f"x_after_reset = {result['x_after_reset']}")
 

@@ -42,6 +42,8 @@ module abc_calibration (
   logic [5:0] trim_next;
   logic [1:0] run, run_next;
   logic       lowering, lowering_next;
+  logic       strong_a, strong_a_next, strong_b, strong_b_next;
+  logic       clamped, clamped_next;
   logic [5:0] code_next;
   logic       half_next, done_next, tone_next, strobe_next, cal_en_next, hold_next;
 
@@ -51,6 +53,8 @@ module abc_calibration (
   logic [5:0] decided_a, decided_b, final_code;
   logic [6:0] difference, distance, setting;
   logic       final_half;
+  logic [3:0] counted_a, counted_b, size_a, size_b;
+  logic       clamping;
 
   logic gated_clk, reset_n;
 
@@ -107,6 +111,9 @@ module abc_calibration (
     trim_next = trim;
     run_next = run;
     lowering_next = lowering;
+    strong_a_next = strong_a;
+    strong_b_next = strong_b;
+    clamped_next = clamped;
     code_next = code;
     half_next = half;
     done_next = done;
@@ -114,7 +121,19 @@ module abc_calibration (
     hold_next = hold;
 
     period_end = (phase == 3'd7);
-    failed = (decided_a == 6'd0 && decided_b == 6'd63) || trim == 6'd0 || trim == 6'd63;
+    failed = 1'b0;
+    counted_a = tally_a;
+    counted_b = tally_b;
+    size_a = 4'd0;
+    size_b = 4'd0;
+
+    // a trim move that its rail cut short, kept for the bit in progress
+    tracking = (state == SETTLE) || (state == SEARCH);
+    trim_step = (lowering == cmp) ? 7'd1 << run : 7'd1;
+    trim_raised = {1'b0, trim} + trim_step;
+    clamping = tracking && period_end && early == cmp && (cmp ? trim_step > {1'b0, trim} : trim_raised[6]);
+    if (clamping)
+      clamped_next = 1'b1;
 
     case (state)
       IDLE: begin
@@ -138,16 +157,27 @@ module abc_calibration (
 
       SEARCH:
         if (period_end) begin
-          if (voting && early != cmp && !inverted)
-            tally_a_next = tally_a + vote;
-          if (voting && early != cmp && inverted)
-            tally_b_next = tally_b + vote;
+          counted_a = (voting && early != cmp && !inverted) ? tally_a + vote : tally_a;
+          counted_b = (voting && early != cmp && inverted) ? tally_b + vote : tally_b;
+          tally_a_next = counted_a;
+          tally_b_next = counted_b;
+
+          // A bit whose trial is several codes from the target votes in each of its 6 periods,
+          // one way, so every working pass has a tally of 5 or more in some bit of the round. A
+          // comparison driven by noise votes about every other period with either sign, and
+          // reaches 5 in a bit about once in 160. The size counts the vote of the bit's last
+          // period, which the decision leaves out.
+          size_a = counted_a[3] ? -counted_a : counted_a;
+          size_b = counted_b[3] ? -counted_b : counted_b;
 
           periods_next = periods + 5'd1;
           if (periods == BIT_LAST) begin
             periods_next = 5'd0;
             tally_a_next = 4'd0;
             tally_b_next = 4'd0;
+            strong_a_next = strong_a || size_a >= 4'd5;
+            strong_b_next = strong_b || size_b >= 4'd5;
+            clamped_next = 1'b0;
 
             if (bit_index != 3'd0) begin
               trial_a_next = decided_a | (6'd1 << (bit_index - 3'd1));
@@ -158,11 +188,17 @@ module abc_calibration (
               bit_index_next = 3'd5;
               trial_a_next = TRIAL_MSB;
               trial_b_next = TRIAL_MSB;
+              strong_a_next = 1'b0;
+              strong_b_next = 1'b0;
             end else begin
-              // Passes at 0 and 63 are what a comparison that never votes leaves, and a trim at
-              // its rail could not null the offset. The search then ends at code 0, which the MCU
-              // reads as out of reach. A silent bit alone is normal, because the trial can sit on
-              // the zero crossing.
+              // The search ends at code 0, which the MCU reads as out of reach, when it cannot
+              // be trusted: a pass without a strong bit in its round (a comparison that never
+              // votes or one driven by noise), or a trim still pressing on its rail in the last
+              // bit (an offset beyond its range). A silent bit alone is normal, because the trial
+              // can sit on the zero crossing, and so is a trim that settled at a rail. Passes
+              // that still differ after the last repeat are not a failure: a steady sound at the
+              // tone pushes them apart by up to 8 codes, and their mean cancels it.
+              failed = !strong_a_next || !strong_b_next || clamped || clamping;
               state_next = FINISH;
               code_next = failed ? 6'd0 : final_code;
               half_next = failed ? 1'b0 : final_half;
@@ -192,12 +228,9 @@ module abc_calibration (
     // more trim widens the mean load, which lowers the reference. The step doubles with each
     // further move the same way, up to 8, so that the trim keeps up with the search, and restarts
     // at 1 on a reversal.
-    tracking = (state == SETTLE) || (state == SEARCH);
     if (tracking && phase == STROBE_PHASE + 3'd1)
       early_next = cmp;
 
-    trim_step = (lowering == cmp) ? 7'd1 << run : 7'd1;
-    trim_raised = {1'b0, trim} + trim_step;
     if (tracking && period_end) begin
       run_next = 2'd0;
       if (early == cmp) begin
@@ -238,6 +271,9 @@ module abc_calibration (
       trim <= TRIM_MID;
       run <= 2'd0;
       lowering <= 1'b0;
+      strong_a <= 1'b0;
+      strong_b <= 1'b0;
+      clamped <= 1'b0;
       code <= 6'd0;
       half <= 1'b0;
       done <= 1'b0;
@@ -259,6 +295,9 @@ module abc_calibration (
       trim <= trim_next;
       run <= run_next;
       lowering <= lowering_next;
+      strong_a <= strong_a_next;
+      strong_b <= strong_b_next;
+      clamped <= clamped_next;
       code <= code_next;
       half <= half_next;
       done <= done_next;

@@ -26,11 +26,17 @@ def sound_run(misses_at=(), hertz=(0.0, 43.0, 100.0, 200.0, 300.0)):
     return run_text(*lines, "sound_cases = 20")
 
 
-def other_runs(targets_missed=0, x_count=0):
+def noise_run(missed=0, seeds=12):
+    lines = [case("noise", verdict="miss" if seed < missed else "pass") for seed in range(seeds)]
+    return run_text(*lines, f"noise_cases = {seeds}", f"noise_caught = {seeds - missed}")
+
+
+def other_runs(targets_missed=0, x_count=0, noise_missed=0):
     return [
         run_text(case("targets"), "failures_targets = %d" % targets_missed, failures=targets_missed),
         run_text(case("offset", offset=0.3), "offset_tolerated = 0.600", "failures_offset = 0"),
         run_text(case("reset_in_search"), "failures_control = 0", x_after_reset=x_count),
+        noise_run(noise_missed),
     ]
 
 
@@ -87,10 +93,25 @@ def test_a_miss_of_the_43_hz_case_fails_alone():
     assert result["failures"] == 1
 
 
+def test_noise_cases_against_their_bar():
+    # two misses of twelve leave 10 caught, at the bar; three fail the bench
+    two = logic_tb.combine([sound_run(), *other_runs(noise_missed=2)])
+    assert two["noise_caught"] == 10
+    assert two["groups"]["failures_noise"] == 0
+    assert two["failures"] == 0
+    three = logic_tb.combine([sound_run(), *other_runs(noise_missed=3)])
+    assert three["noise_caught"] == 9
+    assert three["failures"] == 1
+    none = logic_tb.combine([sound_run(), *other_runs()])
+    assert none["noise_caught"] == 12
+
+
 def test_combine_refuses_missing_groups():
     with pytest.raises(ValueError):
         logic_tb.combine(other_runs())
     with pytest.raises(ValueError):
         logic_tb.combine([sound_run({}, hertz=(0.0, 100.0)), *other_runs()])
     with pytest.raises(ValueError):
-        logic_tb.combine([sound_run(), *other_runs()[:2]])
+        logic_tb.combine([sound_run(), *other_runs()[:2], other_runs()[3]])
+    with pytest.raises(ValueError):
+        logic_tb.combine([sound_run(), *other_runs()[:3]])
