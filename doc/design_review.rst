@@ -351,18 +351,26 @@ at fast_hot and mismatch were not run. The items below were found.
        20 to 61 (fc -6.95 to +62.2 %), because random reads disagree within a period about half
        the time and so do vote, and the passes never end at exactly 0 and 63.
      - serious
-     - Not fixed in this version, which was signed off before the finding. The next step ends at
-       code 0 also when the passes are still more than 2 codes apart after the last repeat (6 of
-       the 11), and flags a pass whose bits were decided by tallies near zero, with a
-       random-comparator case in ``logic_tb``.
-     - None yet.
+     - Fixed after the sign-off run of efef865. A bit whose trial is several codes from the
+       target votes in each of its 6 periods one way, so each pass of a working round has a bit
+       whose tally, counted with its last period, reaches 5; every case of ``logic_tb`` that
+       calibrates had one (5 or 6 in each pass), and the noise cases had 0 to 5. The search now
+       ends at code 0 when a pass of its last round has no such bit. Ending at code 0 when the
+       passes are still more than 2 codes apart after the last repeat was tried and dropped: a
+       steady sound at the tone left the passes up to 8 codes apart in 5 sound cases that their
+       mean set within 1.9 %, and the sound sweep fell from 41 to 36 of 44.
+     - ``logic_tb``, its noise cases (12 fixed seeds; 12 end at code 0, against 0 of 12 with the
+       rule of efef865); the other cases give the same codes, halves and DONE times as before.
    * - D2
      - A calibration that converged is declared failed when the trim finishes at a rail: at target
        24.13 offsets of -0.458 and +0.475 of the mean ended at code 0 (fc -40.8 %), where the same
        logic without the rail test ended within half a code. The offsets tolerated shrink from
        about 0.48 to 0.44 to 0.48 of the mean, far out in the offset's spread.
      - minor
-     - Not fixed in this version. The next step flags a trim failure only when a move was clamped
-       at the rail during the last bit.
-     - None yet.
+     - Fixed after the sign-off run of efef865: a trim failure is flagged only when a move of the
+       last bit was cut short by the rail. At target 24.13 the model now calibrates within half a
+       code for offsets up to 0.48 of the mean of either sign (up to 0.45 before), and ends at
+       code 0 from 0.49.
+     - ``logic_tb`` (the offset sweep, now with steps at 0.44, 0.46 and 0.48, states 0.48) and
+       its ``offset_beyond_trim`` cases.
 

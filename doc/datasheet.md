@@ -70,8 +70,12 @@ MSB. Each bit takes 16 tone periods, 8 for pass a and 8 for pass b, whose tone a
 are inverted, and the order of the two slots turns with every bit (a b, b a, a b) so that a steady
 sound near the tone cancels between them. A period votes only when its two reads disagree, and
 the first two periods of a slot do not vote while the filter settles. If the codes of the two
-passes differ by more than 2, the search repeats, at most twice. If the passes end at 0 and 63,
-which a comparison that never votes leaves, or the trim ends at a rail, the search ends at code 0.
+passes differ by more than 2, the search repeats, at most twice; after the last repeat the two
+passes are averaged even if they still differ, because a steady sound at the tone pushes them apart
+and their mean cancels it. The search ends at code 0 when it cannot be trusted: when a pass of the
+last round had no bit with 5 or more net votes (a comparison that never votes, or one that reads
+noise), or when a trim move in the last bit was cut short by its rail (an offset beyond the trim's
+range). A trim that settled at a rail is not a failure.
 
 | Phase | Length | cal_en | hold | Tone and strobes |
 |---|---|---|---|---|

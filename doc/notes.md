@@ -361,6 +361,17 @@ strobe (seeds 1 to 12). Random reads disagree within a period about half the tim
 vote, the passes never end at exactly 0 and 63, and 11 of 12 runs ended with DONE high at codes
 20 to 61. The same review found the rail test too eager: a trim that finishes at its rail after
 converging (offsets of -0.458 and +0.475 of the mean at target 24.13) ends the calibration at
-code 0. Neither is fixed in this version; the next step ends at code 0 when the passes are still
-more than 2 codes apart after the last repeat or decided their bits by tallies near zero, and
-flags the trim only when a move was clamped at the rail in the last bit.
+code 0.
+
+Fix: the logic keeps, for each pass of a round, whether some bit reached a tally of 5 or more net
+votes counted with its last period, and ends at code 0 when a pass of the last round had none, or
+when a trim move of the last bit was cut short by the rail. In ``logic_tb`` every calibrating
+case had such a bit in both passes (a far trial votes in all 6 periods), the 12 noise seeds had
+bits of 0 to 5 and all end at code 0 now, and every other case gives the codes, halves and DONE
+times of before; offsets up to 0.48 of the mean calibrate (0.45 before). Two attempts on the way
+failed. A threshold of 4 on the tally without its last period let seed 2 end at code 31, since
+the decision leaves the last period's vote out and a pass in the second slot can reach only 5;
+and ending at code 0 when the passes still differ by more than 2 after the last repeat failed
+5 cases of a steady sound at the tone, whose passes sit up to 8 codes apart and whose mean had
+set fc within 1.9 %. The decision itself still leaves out the vote of each bit's last period;
+counting it would change the codes of signed-off runs, so it stays as it is.
