@@ -39,8 +39,9 @@ covering run belongs to later work, the row says so and the item stands in ``sig
      - serious
      - Two passes, the second with tone and decision inverted, so the offset cancels. Input pair
        of 100 um2 or more, tone set for a band swing of 0.4 to 0.6 of the mean.
-     - ``make calibrate-mismatch`` (the first 2 of 30 samples at each corner run, recorded in
-       ``doc/closure.md``, the rest listed); ``logic_tb`` sweeps the comparison's offset.
+     - ``make calibrate-mismatch`` (all 30 samples at slow_cold and the first 2 at fast_hot run,
+       recorded in Corner closure, section Calibration in mismatch, the rest listed); ``logic_tb``
+       sweeps the comparison's offset.
    * - R4
      - The stability row could not hold as first worded: the resonator loop has 12 to 18 degrees
        of margin by design, and the rectifier's loop gain moves thirtyfold with the signal.
@@ -66,7 +67,7 @@ covering run belongs to later work, the row says so and the item stands in ``sig
      - Opposite moves of the two passes under a steady sound, and a repeat when the codes differ
        by more than 2, at most twice.
      - ``make sound-case``, calibrate at tt with a tone at fc 20 dB below the calibration tone,
-       recorded in ``doc/closure.md``; ``logic_tb`` sweeps a steady sound from 0 to 1 kHz off the
+       recorded in Corner closure, section Steady tone during calibration; ``logic_tb`` sweeps a steady sound from 0 to 1 kHz off the
        tone.
    * - R8
      - IENV holds the envelope of the calibration tone after DONE, so every reset is a false wake.
@@ -134,7 +135,7 @@ R2, R3 and C1 in ``logic_tb``, no failure, an offset of 0.4 of the mean tolerate
 steady-sound cases within 5 %. A1's rows of the comparison's offset were missed in 2 of 30
 samples at slow_cold (worst 4.00 %) and in 4 of 30 at fast_hot (worst 5.63 %), and are listed.
 R3 is also covered by ``make calibrate-mismatch`` and R7 by ``make sound-case``, whose runs are
-recorded in ``doc/closure.md``.
+recorded in Corner closure.
 
 Review of the circuit as first built
 ------------------------------------

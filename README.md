@@ -86,8 +86,9 @@ The drawn core passes its own `signoff run signoff/abc_filter_core.toml` with SI
 error in KLayout or Magic, LVS matched by netgen, and Q of the core alone between 3.56 and 4.20 over
 30 samples at each corner. `signoff/crossing.toml` keeps the one crossing of the specification's
 ranges that once missed a row, and ended SIGNOFF PASS. The corner closure (`make crossings`,
-`make calibrate-mismatch`, `make sound-case`) is recorded in `doc/closure.md`, and the datasheet is
-`doc/datasheet.md`.
+`make calibrate-mismatch`, `make sound-case`) is recorded in the Corner closure, and the
+analogbandchannel datasheet holds the curves and the electrical characteristics; both are under
+`doc/`.
 
 CI took 81 minutes on 8 cores, against an aim of 30 minutes. The two offset rows run 60
 transients of about 6 minutes of CPU each, and calibrate takes about 35 minutes of CPU per corner.

@@ -37,32 +37,61 @@ row stability_high_supply_cold of `signoff/crossing.toml`, which CI runs.
 
 ## Calibration in mismatch
 
-`make calibrate-mismatch SAMPLES=2`, the first 2 of the 30 fixed-seed samples at each corner, run
-as two `signoff sim` calls side by side on 2026-12-21 with the search that shares each bit
-between the passes (commit efef865). The whole circuit starts from a VDD ramp with its logic in
-d_cosim, and the .ac of the setting found runs on the same chip (the same cells in the same
-order). Each sample takes about 35 minutes of CPU, so the full 30 at both corners were not run in
-this version and stand in `signoff/pending`. The tables were printed by `benches/summarise.py`
-from the run folders.
+`make calibrate-mismatch` runs calibrate with the 30 fixed-seed samples of the row fc_cal_mismatch
+at slow_cold and fast_hot. The whole circuit starts from a VDD ramp with its logic in d_cosim, the
+filter core is its extracted layout and the other blocks are schematics, and the .ac of the
+setting found runs on the same chip (the same cells in the same order). Each sample takes about
+35 minutes of CPU. The tables were printed by `benches/summarise.py` from the run folders.
 
-At slow_cold, samples 1 to 7: the first two from that target, the next five from a later
-`signoff sim closure/channel.toml calibrate --corner slow_cold --samples 30 -j 8` on the same
-commit, stopped after its first eight runs had finished for lack of time (samples 8 to 30 were not
-run). The last column is the peak IENV from DONE to DONE + 10 ms.
+At slow_cold, all 30 samples: `signoff sim closure/channel.toml calibrate --corner slow_cold
+--samples 30 -j 8` on a clone of commit e50eaaf (the failure rule of design review D1 and D2),
+2026-12-21, 08:41 to 10:41. The last column is the peak IENV from DONE to DONE + 10 ms.
 
 | Sample | fc_err_pct | code | half | repeats | t_done_ms | IENV after DONE (nA) | Status |
 |---|---|---|---|---|---|---|---|
-| 1 | -0.9374 | 24 | 1 | 0 | 39.6271 | 0.0229 | met |
-| 2 | -0.3303 | 24 | 0 | 0 | 39.6271 | 0.0194 | met |
-| 3 | -0.5427 | 20 | 1 | 0 | 39.6271 | 0.0192 | met |
-| 4 | -0.8415 | 23 | 1 | 0 | 39.6271 | 0.0186 | met |
-| 5 | -0.7407 | 20 | 1 | 0 | 39.6271 | 0.0130 | met |
-| 6 | 0.0260 | 23 | 1 | 0 | 39.6271 | 0.0180 | met |
-| 7 | -0.3559 | 20 | 1 | 0 | 39.6271 | 0.0129 | met |
+| 1 | -0.9374 | 24 | 1 | 0 | 39.6271 | 0.02288 | met |
+| 2 | -0.3303 | 24 | 0 | 0 | 39.6271 | 0.01943 | met |
+| 3 | -0.5427 | 20 | 1 | 0 | 39.6271 | 0.01923 | met |
+| 4 | -0.8415 | 23 | 1 | 0 | 39.6271 | 0.01864 | met |
+| 5 | -0.7407 | 20 | 1 | 0 | 39.6271 | 0.01299 | met |
+| 6 | 0.026 | 23 | 1 | 0 | 39.6271 | 0.018 | met |
+| 7 | -0.3559 | 20 | 1 | 0 | 39.6271 | 0.01293 | met |
+| 8 | 0.2583 | 15 | 1 | 0 | 39.6271 | 0.01615 | met |
+| 9 | -1.0786 | 17 | 1 | 0 | 39.6271 | 0.01781 | met |
+| 10 | -0.2742 | 30 | 0 | 0 | 39.6271 | 0.01169 | met |
+| 11 | -1.1319 | 19 | 1 | 0 | 39.6271 | 0.01169 | met |
+| 12 | -0.5968 | 20 | 1 | 0 | 39.6271 | 0.02267 | met |
+| 13 | -0.4836 | 23 | 1 | 0 | 39.6271 | 0.01326 | met |
+| 14 | 0.2805 | 17 | 1 | 0 | 39.6271 | 0.00919 | met |
+| 15 | -0.6643 | 18 | 1 | 0 | 39.6271 | 0.01433 | met |
+| 16 | -0.9561 | 21 | 1 | 0 | 39.6271 | 0.01711 | met |
+| 17 | -1.146 | 22 | 1 | 0 | 39.6271 | 0.01792 | met |
+| 18 | -0.4605 | 16 | 1 | 0 | 39.6271 | 0.02495 | met |
+| 19 | -1.0775 | 20 | 1 | 0 | 39.6271 | 0.01327 | met |
+| 20 | -0.3533 | 14 | 1 | 0 | 39.6271 | 0.02133 | met |
+| 21 | -0.5778 | 16 | 1 | 0 | 39.6271 | 0.01648 | met |
+| 22 | -0.3177 | 17 | 0 | 0 | 39.6271 | 0.01982 | met |
+| 23 | -1.15 | 18 | 1 | 0 | 39.6271 | 0.01091 | met |
+| 24 | -0.9943 | 16 | 1 | 0 | 39.6271 | 0.01752 | met |
+| 25 | -0.5246 | 20 | 1 | 0 | 39.6271 | 0.01165 | met |
+| 26 | -1.1424 | 21 | 1 | 0 | 39.6271 | 0.01901 | met |
+| 27 | -0.9803 | 21 | 1 | 0 | 39.6271 | 0.01909 | met |
+| 28 | -1.0646 | 24 | 1 | 0 | 39.6271 | 0.01733 | met |
+| 29 | -0.6738 | 24 | 1 | 0 | 39.6271 | 0.01288 | met |
+| 30 | -1.0327 | 22 | 1 | 0 | 39.6271 | 0.01151 | met |
 
-0 of 7 samples missed
+0 of 30 samples missed
 
-At fast_hot:
+Every sample set fc within -1.15 to +0.28 % of 4.096 kHz, with codes 14 to 30, without a repeat,
+and DONE rose at 39.627 ms in each; the run without mismatch gave -0.72 % (code 19 and the half
+unit). Samples 1 to 7 give the same figures, to the last digit, as their earlier runs with the
+logic of efef865 (2026-12-21), as the failure rule leaves the search of a working calibration
+as it was. The peak IENV after DONE stayed within 0.025 nA, against the row's 0.0783 nA at this
+corner.
+
+At fast_hot only samples 1 and 2 were run, with the logic of efef865 (`make calibrate-mismatch
+SAMPLES=2`, 2026-12-21); samples 3 to 30 were not run for lack of time, and stand in
+`signoff/pending`:
 
 | Sample | fc_err_pct | code | half | repeats | t_done_ms | Status |
 |---|---|---|---|---|---|---|
@@ -71,14 +100,10 @@ At fast_hot:
 
 0 of 2 samples missed
 
-No sample repeated its pass pair, and DONE rose at 39.627 ms in each. The five later slow_cold
-samples (3 to 7) also stayed within 0.85 %, without a repeat, and their IENV after DONE within
-0.023 nA. The runs without mismatch of
-the same targets gave -0.72 % (code 19 and the half unit) at slow_cold and -0.53 % (code 34 and
-the half unit) at fast_hot. The peak IENV from DONE to DONE + 10 ms was 0.023 and 0.019 nA in the
-slow_cold samples and 0.110 and 0.095 nA in the fast_hot samples, below the rows' limits at those
-corners (0.0783 and 0.1743 nA). The same four samples with the earlier search, whose passes ran
-one after the other (2026-12-20), found the same settings.
+The run without mismatch gave -0.53 % (code 34 and the half unit) at fast_hot. The peak IENV from
+DONE to DONE + 10 ms was 0.110 and 0.095 nA in the two samples, below the row's 0.1743 nA at this
+corner. The same samples with the earlier search, whose passes ran one after the other
+(2026-12-20), found the same settings.
 
 ## Steady tone during calibration
 
