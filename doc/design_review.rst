@@ -312,7 +312,8 @@ simulated.
      - minor
      - The search ends at code 0 with DONE when the passes end at 0 and 63, which a comparison that
        never votes leaves, or when the trim ends at a rail. A single silent bit is not a failure,
-       because a trial on the zero crossing can go without votes.
+       because a trial on the zero crossing can go without votes. This rule was replaced after
+       the sign-off run of efef865 by the one of D1 and D2.
      - ``logic_tb``.
    * - B6
      - The balance loop does not balance the two half waves: the positive copy is about 1/76 of
