@@ -125,13 +125,13 @@ covering run belongs to later work, the row says so and the item stands in ``sig
        ``power_uw``.
      - ``calibrate`` (``power``).
 
-In the ``signoff run`` of commit efef865 in ``.ci/run`` (2026-12-21, extracted filter core,
+In the ``signoff run`` of commit 73d7a81 in ``.ci/run`` (2026-12-21, extracted filter core,
 other blocks as schematics) the covering benches gave: R1, codes 24 and 34 plus the half unit at
 tt and fast_hot; R2 and R6, ``fc_cal`` within -0.72 % and ``dr`` at least 46.13 dB at every
 corner; R4 and R11, phase margins of at least 61 degrees at every corner and ``envelope`` met at
 slow_cold; R8, a peak IENV of at most 0.082 nA from DONE to DONE + 10 ms; R9, fc(61) of at least
 4997 Hz over 30 samples at fast_hot; R10, code 24 at tt; R12, Q sigma of 3.15 % at slow_cold; R1,
-R2, R3 and C1 in ``logic_tb``, no failure, an offset of 0.4 of the mean tolerated and 41 of 44
+R2, R3 and C1 in ``logic_tb``, no failure, an offset of 0.48 of the mean tolerated and 41 of 44
 steady-sound cases within 5 %. A1's rows of the comparison's offset were missed in 2 of 30
 samples at slow_cold (worst 4.00 %) and in 4 of 30 at fast_hot (worst 5.63 %), and are listed.
 R3 is also covered by ``make calibrate-mismatch`` and R7 by ``make sound-case``, whose runs are

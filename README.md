@@ -35,8 +35,8 @@ simulates its extracted netlist; the other blocks are schematics.
 
 ## Results
 
-Figures of the `signoff run signoff/channel.toml` of commit efef865 in `.ci/run` on a clean clone
-with an empty HOME (2026-12-21), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low
+Figures of the `signoff run signoff/channel.toml` of commit 73d7a81 in `.ci/run` on a clean clone
+with an empty HOME (2026-12-21, exit 0), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low
 MIM) and fast_hot (ff, 1.95 V, 70 C, high MIM). Every transistor figure comes from the extracted
 layout of the filter core with the other blocks as schematics. The worst corner is named, and
 mismatch rows use 30 fixed-seed samples. The model row compares the real-number model with the
@@ -59,7 +59,7 @@ verdict was SIGNOFF OPEN: every row of the specification is met, and what stays 
 | Model gain error at five tones | at most 1 dB | 0.157 dB | slow_cold | met, model against extracted |
 | Logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | Icarus | met |
 | Logic flow: routing violations | 0 | 0 | OpenROAD | met |
-| Logic flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.099 ns (hold, fast) | OpenROAD | met |
+| Logic flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.119 ns (hold, fast) | OpenROAD | met |
 | fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4997 Hz | fast_hot | met |
 | Comparison offset, typical (project row) | at most 3 % | 1.62 % | tt | met |
 | Comparison offset, mismatch (project rows) | at most 3 % | 4.00 %, 5.63 % | slow_cold, fast_hot | missed in 2 and 4 of 30 samples (listed) |
@@ -79,8 +79,11 @@ DONE 39.63 ms after the supply ramp began (reset released at 0.5 ms). The dynami
 noise from .noise, because ngspice has no periodic noise analysis and its devices are silent in
 transient; after calibration nothing in the channel is clocked. At the trough of the 3 % THD tone
 the MIC pole lies at 20.1 fc or more (slow_cold). The logic bench tolerates a comparison offset of
-0.4 of the band mean and keeps 41 of 44 cases of a steady sound swept from 0 to 1 kHz off the tone
-within 5 %, each miss listed in its output.
+0.48 of the band mean, keeps 41 of 44 cases of a steady sound swept from 0 to 1 kHz off the tone
+within 5 %, each miss listed in its output, and ends all 12 of its runs with a comparison that
+reads noise at code 0. Every transistor figure of this run equals, to its last printed digit, that
+of the sign-off run of efef865, whose logic had the earlier failure rule; only the flow's figures
+moved.
 
 The drawn core passes its own `signoff run signoff/abc_filter_core.toml` with SIGNOFF PASS: no DRC
 error in KLayout or Magic, LVS matched by netgen, and Q of the core alone between 3.56 and 4.20 over
@@ -90,8 +93,9 @@ ranges that once missed a row, and ended SIGNOFF PASS. The corner closure (`make
 analogbandchannel datasheet holds the curves and the electrical characteristics; both are under
 `doc/`.
 
-CI took 81 minutes on 8 cores, against an aim of 30 minutes. The two offset rows run 60
-transients of about 6 minutes of CPU each, and calibrate takes about 35 minutes of CPU per corner.
+CI took 93 minutes on 8 cores (81 minutes for efef865), against an aim of 30 minutes. The two
+offset rows run 61 transients of about 7 minutes of CPU each, and calibrate takes about 35 minutes
+of CPU per corner on its one thread.
 Three attempts to cut their time points moved the figures (design notes), so the overrun stands in
 `signoff/pending`.
 

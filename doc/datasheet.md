@@ -96,7 +96,7 @@ Calibration at tt in the sign-off run (calibrate bench, extracted core, logic in
 
 ## Electrical characteristics
 
-Figures of the sign-off run of commit efef865 (`signoff run signoff/channel.toml` in `.ci/run` on
+Figures of the sign-off run of commit 73d7a81 (`signoff run signoff/channel.toml` in `.ci/run` on
 a clean clone, 2026-12-21) over tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot
 (ff, 1.95 V, 70 C, high MIM), unless a row names another source. Transistor figures come from the
 extracted layout of the filter core with the other blocks as schematics. Mismatch figures cover 30
@@ -134,6 +134,9 @@ The min and max columns give the extremes over the corners. Power is the supply 
 last millisecond of the calibrate run times VDD, plus the flow's bound of 4 nW for the logic.
 
 ## Typical curves
+
+The curves were drawn by `doc/datasheet_plots.py` from the run folders of the sign-off run of
+efef865, whose transistor figures the run of 73d7a81 repeats to the last printed digit.
 
 ![Band response at the calibrated code](response.png)
 
