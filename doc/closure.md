@@ -89,21 +89,28 @@ logic of efef865 (2026-12-21), as the failure rule leaves the search of a workin
 as it was. The peak IENV after DONE stayed within 0.025 nA, against the row's 0.0783 nA at this
 corner.
 
-At fast_hot only samples 1 and 2 were run, with the logic of efef865 (`make calibrate-mismatch
-SAMPLES=2`, 2026-12-21); samples 3 to 30 were not run for lack of time, and stand in
-`signoff/pending`:
+At fast_hot only samples 1 to 7 were run: the first eight runs (the chip without mismatch and
+samples 1 to 7) of `signoff sim closure/channel.toml calibrate --corner fast_hot --samples 30 -j 8`
+on the same clone of e50eaaf, 2026-12-21, 12:18 to 12:58, which was then stopped for lack of time.
+Samples 8 to 30 were not run, and stand in `signoff/pending`. The figures were read from each
+sample's command.log.
 
-| Sample | fc_err_pct | code | half | repeats | t_done_ms | Status |
-|---|---|---|---|---|---|---|
-| 1 | 0.0815 | 40 | 1 | 0 | 39.6271 | met |
-| 2 | -0.1139 | 39 | 1 | 0 | 39.6271 | met |
+| Sample | fc_err_pct | code | half | repeats | t_done_ms | IENV after DONE (nA) | Status |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.0815 | 40 | 1 | 0 | 39.6271 | 0.10995 | met |
+| 2 | -0.1139 | 39 | 1 | 0 | 39.6271 | 0.0945 | met |
+| 3 | -0.2184 | 35 | 1 | 0 | 39.6271 | 0.09836 | met |
+| 4 | 0.5248 | 39 | 1 | 0 | 39.6271 | 0.09648 | met |
+| 5 | 0.1279 | 35 | 1 | 0 | 39.6271 | 0.07148 | met |
+| 6 | -0.4724 | 38 | 1 | 0 | 39.6271 | 0.09015 | met |
+| 7 | -0.0058 | 35 | 1 | 0 | 39.6271 | 0.07065 | met |
 
-0 of 2 samples missed
+0 of 7 samples missed
 
-The run without mismatch gave -0.53 % (code 34 and the half unit) at fast_hot. The peak IENV from
-DONE to DONE + 10 ms was 0.110 and 0.095 nA in the two samples, below the row's 0.1743 nA at this
-corner. The same samples with the earlier search, whose passes ran one after the other
-(2026-12-20), found the same settings.
+The run without mismatch gave -0.53 % (code 34 and the half unit) at fast_hot, as in the sign-off
+runs. Samples 1 and 2 repeat the figures of their runs with the logic of efef865 (2026-12-21). The
+peak IENV from DONE to DONE + 10 ms stayed within 0.110 nA, below the row's 0.1743 nA at this
+corner.
 
 ## Steady tone during calibration
 
