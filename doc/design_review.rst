@@ -39,7 +39,7 @@ covering run belongs to later work, the row says so and the item stands in ``sig
      - serious
      - Two passes, the second with tone and decision inverted, so the offset cancels. Input pair
        of 100 um2 or more, tone set for a band swing of 0.4 to 0.6 of the mean.
-     - ``make calibrate-mismatch`` (all 30 samples at slow_cold and the first 2 at fast_hot run,
+     - ``make calibrate-mismatch`` (all 30 samples at slow_cold and the first 7 at fast_hot run,
        recorded in Corner closure, section Calibration in mismatch, the rest listed); ``logic_tb``
        sweeps the comparison's offset.
    * - R4
