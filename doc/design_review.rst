@@ -67,8 +67,8 @@ covering run belongs to later work, the row says so and the item stands in ``sig
      - Opposite moves of the two passes under a steady sound, and a repeat when the codes differ
        by more than 2, at most twice.
      - ``make sound-case``, calibrate at tt with a tone at fc 20 dB below the calibration tone,
-       recorded in Corner closure, section Steady tone during calibration; ``logic_tb`` sweeps a steady sound from 0 to 1 kHz off the
-       tone.
+       recorded in Corner closure, section Steady tone during calibration; ``logic_tb`` sweeps a
+       steady sound from 0 to 1 kHz off the tone.
    * - R8
      - IENV holds the envelope of the calibration tone after DONE, so every reset is a false wake.
      - serious
