@@ -1,6 +1,7 @@
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/abc_calibration_cosim.so
 COSIM_SOURCES := rtl/abc_calibration_cosim.sv rtl/abc_calibration.sv rtl/abc_reset_sync.sv rtl/abc_clock_gate.sv
+VENV := build/venv
 CONFIG := signoff/channel.toml
 CLOSURE := closure/channel.toml
 MISMATCH_CORNERS := slow_cold fast_hot
@@ -8,9 +9,18 @@ CROSSING_CORNERS := fast_hot_low_supply slow_cold_high_supply slow_hot_high_mim 
 CROSSING_BENCHES := reach loops silence offset
 SAMPLES := 30
 
-.PHONY: all cosim layout test check channel signoff sound-case sound-case-analytic calibrate-mismatch crossings clean flow
+# the benches and tests run on the project's own python, which every target below finds first
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv cosim layout test check channel signoff sound-case sound-case-analytic calibrate-mismatch crossings clean flow
 
 all: cosim
+
+venv: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
 
 cosim: $(COSIM_LIB)
 
@@ -25,11 +35,11 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/abc_filter_core.tcl
 
-test:
+test: venv
 	python3 -m pytest -q tests
 
 # the whole channel at the typical corner, every bench once
-channel: cosim layout
+channel: venv cosim layout
 	signoff sim $(CONFIG) calibrate ac reach dr envelope loops silence offset --corner tt --samples 0
 
 signoff: cosim
@@ -65,7 +75,7 @@ crossings: cosim layout
 	done
 
 # everything from source, the tests, then every configuration in signoff/ and what stays open
-check: cosim layout test sound-case-analytic
+check: venv cosim layout test sound-case-analytic
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -250,7 +250,7 @@ module abc_calibration_tb;
 
   // comparison offset, both signs; tolerated while the setting stays within half a code
   task automatic run_offsets;
-    real offsets[12] = '{0.05, 0.1, 0.2, 0.3, 0.4, 0.44, 0.46, 0.48, 0.5, 0.6, 0.8, 1.0};
+    real offsets[12] = '{0.05, 0.1, 0.15, 0.2, 0.22, 0.24, 0.26, 0.3, 0.4, 0.5, 0.6, 1.0};
     real tolerated;
     bit passed, holding;
     tolerated = 0.0;

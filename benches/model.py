@@ -19,7 +19,7 @@ TONE_SINK = "@m.xchan.xinput.xmtsb.msky130_fd_pr__nfet_01v8[id]"
 TONE_SOURCE = "@m.xchan.xinput.xmtqb.msky130_fd_pr__pfet_01v8[id]"
 
 # design figures of the comparator and the mean tracker, which no bench here simulates
-TRIM_STEP = 0.015
+TRIM_STEP = 0.0075
 MEAN_HZ = 110.0
 
 # envelope step: tone on, then off, at the code of the comparison

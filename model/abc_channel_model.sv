@@ -30,7 +30,7 @@ module abc_channel_model (
   real gain_dc = 0.0746;
   real band_dc_na = 24.37;
   real tone_na = 33.24;
-  real trim_step = 0.015;
+  real trim_step = 0.0075;
   real mean_hz = 110.0;
   real attack_ms = 0.2035;
   real release_ms = 33.56;

@@ -1,4 +1,7 @@
-module abc_calibration (
+module abc_calibration #(
+  // settle periods before the reference trim starts, so that it meets a settled mean
+  parameter int TRIM_START = 16
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
@@ -20,6 +23,7 @@ module abc_calibration (
   localparam logic [2:0] STROBE_LATE_PHASE = 3'd6;
   localparam logic [5:0] TRIM_MID = 6'd32;
   localparam logic [1:0] RETRIES_MAX = 2'd2;
+  localparam logic [2:0] RUN_LAST = 3'd4;
   localparam logic [5:0] TRIAL_MSB = 6'b100000;
 
   typedef enum logic [2:0] {
@@ -40,7 +44,7 @@ module abc_calibration (
   logic [3:0] vote;
   logic       early, early_next;
   logic [5:0] trim_next;
-  logic [1:0] run, run_next;
+  logic [2:0] run, run_next;
   logic       lowering, lowering_next;
   logic       strong_a, strong_a_next, strong_b, strong_b_next;
   logic       clamped, clamped_next;
@@ -128,7 +132,7 @@ module abc_calibration (
     size_b = 4'd0;
 
     // a trim move that its rail cut short, kept for the bit in progress
-    tracking = (state == SETTLE) || (state == SEARCH);
+    tracking = (state == SETTLE && periods >= TRIM_START) || (state == SEARCH);
     trim_step = (lowering == cmp) ? 7'd1 << run : 7'd1;
     trim_raised = {1'b0, trim} + trim_step;
     clamping = tracking && period_end && early == cmp && (cmp ? trim_step > {1'b0, trim} : trim_raised[6]);
@@ -226,17 +230,18 @@ module abc_calibration (
     // reference trim: each strobe is read two clocks after its edge, and at the end of a period
     // two agreeing reads move the trim. A high read means the band is above the reference, and
     // more trim widens the mean load, which lowers the reference. The step doubles with each
-    // further move the same way, up to 8, so that the trim keeps up with the search, and restarts
-    // at 1 on a reversal.
+    // further move the same way, up to 16, so that the trim keeps up with the search, and restarts
+    // at 1 on a reversal. It holds at mid through the start of the settle phase, because the mean
+    // copy is still settling there and would run it to a rail.
     if (tracking && phase == STROBE_PHASE + 3'd1)
       early_next = cmp;
 
     if (tracking && period_end) begin
-      run_next = 2'd0;
+      run_next = 3'd0;
       if (early == cmp) begin
         lowering_next = cmp;
-        if (lowering == cmp && run != 2'd3)
-          run_next = run + 2'd1;
+        if (lowering == cmp && run != RUN_LAST)
+          run_next = run + 3'd1;
         else if (lowering == cmp)
           run_next = run;
         if (cmp)
@@ -269,7 +274,7 @@ module abc_calibration (
       tally_b <= 4'd0;
       early <= 1'b0;
       trim <= TRIM_MID;
-      run <= 2'd0;
+      run <= 3'd0;
       lowering <= 1'b0;
       strong_a <= 1'b0;
       strong_b <= 1'b0;

@@ -175,7 +175,7 @@ module tb_channel;
   initial begin
     if (!$value$plusargs("target=%f", target)) target = 23.3;
     if (!$value$plusargs("offset=%f", offset)) offset = 0.0;
-    if (!$value$plusargs("trim_step=%f", trim_step)) trim_step = 0.015;
+    if (!$value$plusargs("trim_step=%f", trim_step)) trim_step = 0.0075;
     if (!$value$plusargs("sound=%f", sound_band)) sound_band = 0.0;
     if (!$value$plusargs("df_start=%f", df_start)) df_start = 43.0;
     if (!$value$plusargs("df_step=%f", df_step)) df_step = 1.0;
