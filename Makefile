@@ -1,5 +1,7 @@
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/abc_calibration_cosim.so
+COSIM_OFFSET_DIR := build/cosim_offset
+COSIM_OFFSET_LIB := $(COSIM_OFFSET_DIR)/abc_calibration_cosim.so
 COSIM_SOURCES := rtl/abc_calibration_cosim.sv rtl/abc_calibration.sv rtl/abc_reset_sync.sv rtl/abc_clock_gate.sv
 VENV := build/venv
 CONFIG := signoff/channel.toml
@@ -22,7 +24,7 @@ $(VENV)/bin/pytest:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
 
-cosim: $(COSIM_LIB)
+cosim: $(COSIM_LIB) $(COSIM_OFFSET_LIB)
 
 # vlnggen names its output after a .v source only, so with .sv sources it writes a bare .so
 $(COSIM_LIB): $(COSIM_SOURCES)
@@ -30,6 +32,13 @@ $(COSIM_LIB): $(COSIM_SOURCES)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module abc_calibration_cosim $(addprefix ../../,$(COSIM_SOURCES))
 	mv $(COSIM_DIR)/.so $@
+
+# the offset bench starts from a settled operating point, so its trim starts after the first period
+$(COSIM_OFFSET_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_OFFSET_DIR)
+	mkdir -p $(COSIM_OFFSET_DIR)
+	cd $(COSIM_OFFSET_DIR) && ngspice vlnggen -- --top-module abc_calibration_cosim -GTRIM_START=1 $(addprefix ../../,$(COSIM_SOURCES))
+	mv $(COSIM_OFFSET_DIR)/.so $@
 
 # the drawn filter core, about a second; always rebuilt, so a patched script takes effect
 layout:

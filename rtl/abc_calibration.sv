@@ -24,6 +24,7 @@ module abc_calibration #(
   localparam logic [5:0] TRIM_MID = 6'd32;
   localparam logic [1:0] RETRIES_MAX = 2'd2;
   localparam logic [2:0] RUN_LAST = 3'd4;
+  localparam logic [4:0] TRIM_FIRST = TRIM_START[4:0];
   localparam logic [5:0] TRIAL_MSB = 6'b100000;
 
   typedef enum logic [2:0] {
@@ -132,7 +133,7 @@ module abc_calibration #(
     size_b = 4'd0;
 
     // a trim move that its rail cut short, kept for the bit in progress
-    tracking = (state == SETTLE && periods >= TRIM_START) || (state == SEARCH);
+    tracking = (state == SETTLE && periods >= TRIM_FIRST) || (state == SEARCH);
     trim_step = (lowering == cmp) ? 7'd1 << run : 7'd1;
     trim_raised = {1'b0, trim} + trim_step;
     clamping = tracking && period_end && early == cmp && (cmp ? trim_step > {1'b0, trim} : trim_raised[6]);
