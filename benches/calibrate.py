@@ -8,11 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
-import offset
+import timing
 
 OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 TRACE = "code5 code4 code3 code2 code1 code0 half cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
-RELEASE_MS = 0.5
 AFTER_DONE_MS = 10.0
 POWER_WINDOW_MS = 1.0
 
@@ -20,11 +19,6 @@ POWER_WINDOW_MS = 1.0
 # flow bench's report_power gave 3.04 nW at tt with the reset synchroniser, and its row
 # logic_power holds it under this bound
 LOGIC_POWER_UW = 0.004
-
-# the logic's sequence in tone periods of 8 clocks, after two clocks of reset synchroniser and one
-# of start: settle, a pair of passes of 6 bits of 8 periods, hold; each repeat adds a pair of passes
-SEQUENCE_CLOCKS = offset.SYNCHRONISER_CLOCKS + 1 + 8 * (32 + 2 * 6 * 8 + 32)
-PAIR_CLOCKS = 8 * 2 * 6 * 8
 
 # room for two repeats of the pass pair; the run stops AFTER_DONE_MS after DONE
 STOP_MS = float(os.environ.get("CALIBRATE_STOP_MS", "100"))
@@ -37,14 +31,13 @@ SOUND_NA = 0.1 * 4 / math.pi * 30.0
 def sound():
     if not os.environ.get("CALIBRATE_SOUND"):
         return []
-    phase = (90 - 360 * channel.TARGET_HZ * offset.edges(RELEASE_MS * 1e-3)) % 360
+    phase = (90 - 360 * channel.TARGET_HZ * timing.edges(timing.CALIBRATE_RELEASE)) % 360
     return [f"isound 0 mic sin(0 {SOUND_NA:.4g}n {channel.TARGET_HZ:g} 0 0 {phase:.3f})"]
 
 
 def cells():
     """Every standard cell around the channel, in the one order that both decks use."""
     lines = [
-        "xclk_drv clk_src 0 0 vmcu vmcu clk_pin sky130_fd_sc_hd__buf_2",
         "xrst_drv rst_src 0 0 vmcu vmcu rst_pin sky130_fd_sc_hd__buf_2",
         "xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1",
     ]
@@ -54,12 +47,11 @@ def cells():
 
 def logic():
     """The fsm in d_cosim: inputs through bridges, outputs to the macro's own buffers."""
-    return offset.strobe_grid(offset.edges(RELEASE_MS * 1e-3) + 2 * offset.TCLK, STOP_MS * 1e-3) + [
-        ".param tclk={1/32768}",
+    release = timing.CALIBRATE_RELEASE
+    return timing.strobe_grid(timing.edges(release), STOP_MS * 1e-3) + timing.clock() + [
         "vmcu vmcu 0 {vdd}",
-        "vclk_src clk_src 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})",
-        f"vrst_src rst_src 0 pwl(0 0 {RELEASE_MS}m 0 {RELEASE_MS + 0.001}m {{vdd}})",
-        "ain [clk_pin rst_pin cmp_out] [clk rst_n cmp_d] to_logic",
+        f"vrst_src rst_src 0 pwl(0 0 {release:.9g} 0 {release + 1e-6:.9g} {{vdd}})",
+        "ain [rst_pin cmp_out] [rst_n cmp_d] to_logic",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n",
         f"acal [clk rst_n cmp_d] [{OUTPUTS.replace(' ', '_d ')}_d] abc_cal",
         '.model abc_cal d_cosim simulation="./abc_calibration_cosim.so"',
@@ -69,8 +61,8 @@ def logic():
 
 
 def setting(levels):
-    """The logic's outputs held at the levels found, with its clock stopped, in place of d_cosim."""
-    lines = ["vmcu vmcu 0 {vdd}", "vclk_src clk_src 0 0", "vrst_src rst_src 0 {vdd}"]
+    """The logic's outputs held at the levels found, in place of d_cosim."""
+    lines = ["vmcu vmcu 0 {vdd}", "vrst_src rst_src 0 {vdd}"]
     lines += [f"v{name}_in {name}_in 0 {{{int(levels[name])}*vdd}}" for name in OUTPUTS.split()]
     return lines
 
@@ -116,9 +108,9 @@ def ac(levels):
 
 def repeats(t_done_ms):
     """Repeats of the pass pair, from the time DONE rose after reset was released."""
-    clocks = (t_done_ms - RELEASE_MS) * 1e-3 * 32768
-    count = round((clocks - SEQUENCE_CLOCKS) / PAIR_CLOCKS)
-    if count < 0 or abs(clocks - SEQUENCE_CLOCKS - count * PAIR_CLOCKS) > 2:
+    clocks = (t_done_ms * 1e-3 - timing.CALIBRATE_RELEASE) / timing.TCLK
+    count = round((clocks - timing.SEQUENCE_CLOCKS) / timing.PAIR_CLOCKS)
+    if count < 0 or abs(clocks - timing.SEQUENCE_CLOCKS - count * timing.PAIR_CLOCKS) > 2:
         raise SystemExit(f"done rose at {t_done_ms:.4f} ms, off the logic's sequence")
     return count
 

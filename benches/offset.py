@@ -31,16 +31,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
+import timing
+from timing import PERIOD, TCLK
 
 LOGIC_OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 HELD = [f"code{bit}" for bit in range(6)] + ["half"]
 DRIVEN = ["tone", "strobe", "cal_en", "hold"] + [f"trim{bit}" for bit in range(6)]
 BAND_B_CURRENT = "@m.xchan.xcomparator.xlb.msky130_fd_pr__nfet_01v8[id]"
 
-TCLK = 1 / 32768
-PERIOD = 8 * TCLK
-RELEASE = 0.1e-3
-SYNCHRONISER_CLOCKS = 2
 PROBE_CODE = 32
 SETTLE_PERIODS = 4
 CENTRE_PERIODS = 14
@@ -52,7 +50,6 @@ SWEEP_MIN = 0.04
 def cells():
     """Every standard cell around the channel, in the one order that both decks use."""
     lines = [
-        "xclk_drv clk_src 0 0 vmcu vmcu clk_pin sky130_fd_sc_hd__buf_2",
         "xrst_drv rst_src 0 0 vmcu vmcu rst_pin sky130_fd_sc_hd__buf_2",
         "xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1",
     ]
@@ -74,36 +71,10 @@ def estimate_code(freq, current, base=32, probe_code=PROBE_CODE):
     return steps // 2, steps % 2, gain, fc
 
 
-def edges(release=RELEASE, synchroniser=SYNCHRONISER_CLOCKS):
-    """First tone rising edge: the logic leaves reset on the synchroniser's last clock edge after
-    reset is released, and the tone rises on the next."""
-    first = math.ceil((release - TCLK / 2) / TCLK) + synchroniser
-    return TCLK / 2 + first * TCLK
-
-
-def strobe_grid(first_strobe, stop, points=12, spacing=250e-9):
-    """A bench source whose corners force time points through the first 3 us after every strobe.
-
-    The latch resolves over one to two microseconds, which the default step control crosses in
-    a few steps and can then resolve the wrong way. One piecewise-linear source with a corner
-    every spacing costs far fewer steps than pulse trains, whose nanosecond edges each restart
-    the step control; it touches nothing but a resistor.
-    """
-    corners = ["0 0"]
-    level = 0
-    strobe = first_strobe
-    while strobe < stop:
-        for index in range(points):
-            level = 1 - level
-            corners.append(f"{strobe + (index + 0.5) * spacing:.9g} {level}")
-        strobe += 4 * TCLK
-    rows = [" ".join(corners[start:start + 8]) for start in range(0, len(corners), 8)]
-    return ["vgrid grid 0 pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )", "rgrid grid 0 1meg"]
-
-
 def body(code, half, vdd, probe_amplitude):
     """Logic, probe and cells of both decks; only sources differ between them."""
-    start = edges()
+    release = timing.OFFSET_RELEASE
+    start = timing.edges(release)
     sweep_start = start + (SETTLE_PERIODS + CENTRE_PERIODS) * PERIOD
     sweep_end = sweep_start + SWEEP_PERIODS * PERIOD
     # the first ramp lets the trim centre itself as the strobes pass the mean, the second is read
@@ -112,9 +83,8 @@ def body(code, half, vdd, probe_amplitude):
     digital = [f"{name}_d" for name in LOGIC_OUTPUTS.split()]
     lines = [
         "vmcu vmcu 0 {vdd}",
-        f"vclk_src clk_src 0 pulse(0 {{vdd}} {TCLK / 2:.9g} 2n 2n {TCLK / 2 - 2e-9:.9g} {TCLK:.9g})",
-        f"vrst_src rst_src 0 pwl(0 0 {RELEASE:.9g} 0 {RELEASE + 1e-9:.9g} {{vdd}})",
-        "ain [clk_pin rst_pin cmp_out] [clk rst_n cmp_d] to_logic",
+        f"vrst_src rst_src 0 pwl(0 0 {release:.9g} 0 {release + 1e-9:.9g} {{vdd}})",
+        "ain [rst_pin cmp_out] [rst_n cmp_d] to_logic",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n",
         f"acal [clk rst_n cmp_d] [{' '.join(digital)}] abc_cal",
         '.model abc_cal d_cosim simulation="./abc_calibration_cosim.so"',
@@ -123,7 +93,7 @@ def body(code, half, vdd, probe_amplitude):
         f"vramp ramp 0 {ramp}",
         # quadrature with the tone's fundamental, whose rising zero crossing is at the tone's edge
         f"bprobe 0 mic i=v(ramp)*cos(2*pi*{channel.TARGET_HZ:g}*(time-{start:.9g}))",
-    ] + strobe_grid(start + 2 * TCLK, sweep_end + PERIOD) + held(code, half, vdd) + channel.band_probe()
+    ] + timing.clock() + timing.strobe_grid(start, sweep_end + PERIOD) + held(code, half, vdd) + channel.band_probe()
     return lines + cells(), (sweep_start, sweep_end)
 
 

@@ -77,7 +77,23 @@ def test_calibrate_decks_list_the_same_instances_in_the_same_order(monkeypatch):
     ac = instances(calibrate.ac(levels))
     assert transient == ac
     assert transient[-1] == ("xchan", "abc_channel")
-    assert len(transient) == 3 + len(calibrate.OUTPUTS.split()) + 1
+    assert len(transient) == 2 + len(calibrate.OUTPUTS.split()) + 1
+    assert not any(name == "xclk_drv" for name, _ in transient)
+
+
+def test_calibrate_clock_reaches_the_logic_alone(monkeypatch):
+    import calibrate
+    import timing
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = calibrate.transient(1.8)
+    for line in timing.clock():
+        assert line in lines
+    logic = next(line for line in lines if line.startswith("acal "))
+    assert logic.split("[")[1].split()[0] == "clk"
+    bridge = next(line for line in lines if line.startswith("ain "))
+    assert "clk" not in bridge.split("]")[1]
+    assert not any("clk_src" in line or "clk_pin" in line for line in lines)
 
 
 def test_instances_sees_a_cell_moved_behind_the_channel():

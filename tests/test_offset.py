@@ -8,11 +8,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import offset  # noqa: E402
+import timing  # noqa: E402
 
 VDD = 1.8
 
 
-def strobed_record(deviations, decisions, mean=20e-9, period=offset.PERIOD):
+def strobed_record(deviations, decisions, mean=20e-9, period=timing.PERIOD):
     """A band current at its mean with a short step at each strobe, strobes at a quarter and three
     quarters of each period from the second on, the tone, and cmp one strobe long after each."""
     edges = [1.25 * period + index * period / 2 for index in range(len(deviations))]
@@ -57,7 +58,7 @@ def test_strobe_samples_reads_deviation_phase_and_decision():
     samples = offset.strobe_samples(time, band, strobe, cmp, tone, VDD, (0, time[-1]), settle=0.0)
     assert [phase for phase, _, _ in samples] == ["early", "late", "early"]
     assert [decision for _, _, decision in samples] == [True, False, True]
-    means = [offset.period_mean(time, band, edge, offset.PERIOD) for edge in edges]
+    means = [offset.period_mean(time, band, edge, timing.PERIOD) for edge in edges]
     for (_, deviation, _), expected, mean in zip(samples, [0.05, -0.02, -0.07], means):
         assert deviation == pytest.approx((1 + expected) * 20e-9 / mean - 1, abs=1e-4)
 
@@ -182,16 +183,16 @@ def test_search_and_transient_decks_list_the_same_cells_in_the_same_order():
     assert "xchan" in random_instances(search)
 
 
+def test_clock_reaches_the_logic_alone():
+    for deck in (offset.search_deck(VDD), offset.transient_deck(23, 0, VDD, 5e-9)[0]):
+        for line in timing.clock():
+            assert line in deck
+        assert not any("clk_src" in line or "clk_pin" in line for line in deck)
+        assert "xclk_drv" not in random_instances(deck)
+
+
 def test_probe_is_in_quadrature_with_the_tone():
     transient, window = offset.transient_deck(23, 0, VDD, 5e-9)
     probe = next(line for line in transient if line.startswith("bprobe"))
-    assert f"cos(2*pi*4096*(time-{offset.edges():.9g}))" in probe
-    assert window[1] - window[0] == pytest.approx(offset.SWEEP_PERIODS * offset.PERIOD)
-
-
-def test_first_tone_edge_follows_the_reset_synchroniser():
-    # reset released at 0.5 ms: first clock edge at 503.540 us, the tone rises two edges later
-    assert offset.edges(0.5e-3) == pytest.approx(564.5751953125e-6, abs=1e-12)
-    assert offset.edges(0.5e-3, synchroniser=0) == pytest.approx(503.5400390625e-6, abs=1e-12)
-    # a release just after an edge waits for the next one
-    assert offset.edges(offset.TCLK / 2 + 1e-9, synchroniser=0) == pytest.approx(1.5 * offset.TCLK, abs=1e-12)
+    assert f"cos(2*pi*4096*(time-{timing.edges(timing.OFFSET_RELEASE):.9g}))" in probe
+    assert window[1] - window[0] == pytest.approx(offset.SWEEP_PERIODS * timing.PERIOD)
