@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
+import numerics
 import timing
 
 OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
@@ -71,12 +72,13 @@ def transient(vdd):
     half = f"{vdd / 2:.6g}"
     return channel.includes() + channel.surroundings("pwl(0 0 200u {vdd})") + logic() + sound() + cells() + \
         channel.channel_instance() + [
-        ".option klu",  # the long transient only; klu breaks .noise
+        # klu on the long transient only, because it breaks .noise
+        *numerics.options(),
         ".control",
         "save v(done) v(ienv) i(vdd) " + " ".join(f"v({name})" for name in OUTPUTS.split()),
         # halt when done rises, then run on for AFTER_DONE_MS
         f"stop when v(done) > {half}",
-        f"tran 2u {STOP_MS}m uic",
+        *numerics.tran(STOP_MS * 1e-3, uic=True),
         "delete all",
         f"if v(done)[length(time) - 1] > {half}",
         "  let t_end = time[length(time) - 1] + " + f"{AFTER_DONE_MS}m",

@@ -54,15 +54,17 @@ def fixed_controls(code, half=0, tone=0, strobe=0, cal_en=0, hold=0, trim=32):
 
 
 LOGIC_LIBRARY = ROOT / "build/cosim/abc_calibration_cosim.so"
+# the same logic with its trim started after one settle period, for benches that start settled
+OFFSET_LOGIC_LIBRARY = ROOT / "build/cosim_offset/abc_calibration_cosim.so"
 
 
-def link_logic():
+def link_logic(library=LOGIC_LIBRARY):
     """The logic's d_cosim library, linked into the run folder where the decks name it."""
-    if not LOGIC_LIBRARY.exists():
-        raise SystemExit(f"{LOGIC_LIBRARY} is missing: run make cosim")
-    link = folder() / LOGIC_LIBRARY.name
+    if not library.exists():
+        raise SystemExit(f"{library} is missing: run make cosim")
+    link = folder() / library.name
     link.unlink(missing_ok=True)
-    link.symlink_to(LOGIC_LIBRARY)
+    link.symlink_to(library)
 
 
 def channel_instance():

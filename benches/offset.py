@@ -31,6 +31,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
+import numerics
 import timing
 from timing import PERIOD, TCLK
 
@@ -40,10 +41,10 @@ DRIVEN = ["tone", "strobe", "cal_en", "hold"] + [f"trim{bit}" for bit in range(6
 BAND_B_CURRENT = "@m.xchan.xcomparator.xlb.msky130_fd_pr__nfet_01v8[id]"
 
 PROBE_CODE = 32
-SETTLE_PERIODS = 4
-CENTRE_PERIODS = 14
-SWEEP_PERIODS = 18
-PROBE_DEVIATION = 0.15
+SETTLE_PERIODS = 2
+CENTRE_PERIODS = 8
+SWEEP_PERIODS = 12
+PROBE_DEVIATION = 0.06
 SWEEP_MIN = 0.04
 
 
@@ -110,10 +111,10 @@ def transient_deck(code, half, vdd, probe_amplitude):
     lines, window = body(code, half, vdd, probe_amplitude)
     saved = ["v(strobe)", "v(cmp)", "v(tone)", BAND_B_CURRENT] + [f"v(trim{bit})" for bit in range(6)]
     control = [
-        ".option klu",
+        *numerics.options(),
         ".control",
         "save " + " ".join(saved),
-        f"tran 2u {window[1] + PERIOD / 2:.9g}",
+        *numerics.tran(window[1] + PERIOD / 2),
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata offset_tran.txt " + " ".join(saved),
@@ -199,7 +200,7 @@ def vote_offset(votes, sweep_min=SWEEP_MIN):
 
 
 def main():
-    channel.link_logic()
+    channel.link_logic(channel.OFFSET_LOGIC_LIBRARY)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     head = channel.includes() + channel.surroundings()
 

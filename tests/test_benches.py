@@ -135,10 +135,9 @@ def test_link_logic_links_the_library_and_fails_without_it(tmp_path, monkeypatch
     run = tmp_path / "run"
     run.mkdir()
     monkeypatch.setenv("SIGNOFF_DIR", str(run))
-    monkeypatch.setattr(channel, "LOGIC_LIBRARY", library)
     with pytest.raises(SystemExit):
-        channel.link_logic()
+        channel.link_logic(library)
     library.write_text("")
-    channel.link_logic()
-    channel.link_logic()
+    channel.link_logic(library)
+    channel.link_logic(library)
     assert (run / library.name).resolve() == library.resolve()
