@@ -14,7 +14,7 @@ SAMPLES := 30
 # the benches and tests run on the project's own python, which every target below finds first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cosim layout test check channel signoff sound-case sound-case-analytic calibrate-mismatch crossings clean flow
+.PHONY: all venv cosim layout test check channel signoff sound-case sound-case-analytic calibrate-mismatch crossings convergence clean flow
 
 all: cosim
 
@@ -81,6 +81,18 @@ crossings: cosim layout
 	mkdir -p build/closure
 	for corner in $(CROSSING_CORNERS); do \
 	  signoff sim $(CLOSURE) $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/closure/crossings_$$corner | tee build/closure/crossings_$$corner.log; \
+	done
+
+# outside CI: calibrate and offset at the CI numerics and at the reference (reltol 1e-4, 0.2 us
+# steps, trtol 1) on the same chips, at tt and on mismatch sample 1 at slow_cold
+convergence: venv cosim layout
+	mkdir -p build/closure
+	for numerics in ci reference; do \
+	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner tt --samples 0 -j 2 --out build/closure/convergence_tt_$$numerics; \
+	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner slow_cold --samples 1 -j 2 --out build/closure/convergence_slow_cold_$$numerics; \
+	done
+	for corner in tt slow_cold; do \
+	  python3 benches/convergence.py build/closure/convergence_$${corner}_ci build/closure/convergence_$${corner}_reference | tee build/closure/convergence_$$corner.md; \
 	done
 
 # everything from source, the tests, then every configuration in signoff/ and what stays open
