@@ -68,6 +68,15 @@ def setting(levels):
     return lines
 
 
+def search_start():
+    """The first period of the search, after the settle phase."""
+    return timing.edges(timing.CALIBRATE_RELEASE) + timing.SETTLE_PERIODS * timing.PERIOD
+
+
+def trim_code(text, suffix, vdd):
+    return sum((channel.value(text, f"trim{bit}_{suffix}") > vdd / 2) << bit for bit in range(6))
+
+
 def transient(vdd):
     half = f"{vdd / 2:.6g}"
     return channel.includes() + channel.surroundings("pwl(0 0 200u {vdd})") + logic() + sound() + cells() + \
@@ -93,6 +102,7 @@ def transient(vdd):
         "print t_end",
         "let t_find = t_end - 1u",
         *(f"meas tran {name}_end find v({name}) at=$&t_find" for name in OUTPUTS.split()),
+        *(f"meas tran trim{bit}_search find v(trim{bit}) at={search_start() + timing.TCLK / 2:.9g}" for bit in range(6)),
         "rusage totiter traniter trantime",
         # a trace on the 2 us grid for the datasheet, written last since linearize changes the plot
         "linearize v(done) v(ienv) " + " ".join(f"v({name})" for name in TRACE.split()),
@@ -147,6 +157,8 @@ def main():
     print(f"t_done_ms = {t_done_ms:.4f}")
     print(f"repeats = {repeats(t_done_ms)}")
     print(f"ienv_after_done_na = {ienv_peak_na:.5f}")
+    print(f"trim_search_start = {trim_code(text, 'search', vdd)}")
+    print(f"trim_end = {trim_code(text, 'end', vdd)}")
 
 
 if __name__ == "__main__":

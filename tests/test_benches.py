@@ -141,3 +141,12 @@ def test_link_logic_links_the_library_and_fails_without_it(tmp_path, monkeypatch
     channel.link_logic(library)
     channel.link_logic(library)
     assert (run / library.name).resolve() == library.resolve()
+
+
+def test_trim_code_reads_each_bit_of_the_log():
+    import calibrate
+    levels = {0: 1.8, 1: 0.0, 2: 0.0, 3: 0.0, 4: 0.0, 5: 1.8}
+    text = "".join(f"trim{bit}_end = {level}\n" for bit, level in levels.items())
+    assert calibrate.trim_code(text, "end", 1.8) == 33
+    with pytest.raises(SystemExit):
+        calibrate.trim_code(text, "search", 1.8)
