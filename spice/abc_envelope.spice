@@ -110,16 +110,47 @@ xcq charge vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xtrack vdd vss band_a vm ibias pcas pb charge loop_out loop_in abc_envelope_mean
 xcm vm vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
-* band diode and its mean copy, cascoded alike so that x and y sit at the same drain voltage
-xmxc band_a ibias dx vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* band diode and its mean copy. the cascodes run at the same density, x with one device of the
+* splitter's total w/l and y with the splitter itself, so that x and y sit at the same drain voltage
+xmxc band_a ibias dx vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmx dx band_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmy dy vm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmyc ny ibias dy vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* mean copies; the mean output is cascoded like its diode
+* splitter: eight equal cascode units share the copy, one into the filtered diode ny and seven
+* into as many units of the same diode, so that every unit sees the same drain voltage. a copy
+* device of an eighth would set the ratio by its geometry instead, 6.7 to 7.0 over the corners
+* for a stack of eight and 9.8 to 12.6 for a w 1
+xms1 ny ibias dy vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2 nd ibias dy vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms3 nd ibias dy vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4 nd ibias dy vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms5 nd ibias dy vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms6 nd ibias dy vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms7 nd ibias dy vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms8 nd ibias dy vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd1d nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2d nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd3d nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd4d nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd5d nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd6d nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd7d nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mean copy: one unit in ny, eight out, cascoded at the same density
 xmy0 ym0 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmy0c ny pcas ym0 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmy1 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmy0c ny pcas ym0 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the copy's own pole, well below the tone because the diode carries an eighth of the mean. it
+* turns the tracker's ripple away from quadrature, 0.03 to 0.05 % of the mean at the strobes
+* against 1.0 to 1.4 % without it. to vss so that the diode charges it at start-up at full current
+xcy ny vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xmm1 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmm2 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmm3 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmm4 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmm5 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmm6 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmm7 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmm8 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmy1c mean pcas ym1 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * rectifier: one band copy against one reference copy, so the sign of the difference is decided
@@ -171,6 +202,9 @@ xmo2 ienv out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 cw_band band_a vss 5f
 cw_vm vm vss 3f
 cw_ny ny vss 2f
+cw_nd nd vss 2f
+cw_dy dy vss 2f
+cw_ym1 ym1 vss 2f
 cw_pos pos vss 2f
 cw_t t vss 1f
 cw_neg neg vss 2f
