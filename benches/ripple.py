@@ -31,8 +31,8 @@ EARLY_CLOCKS = 2
 LATE_CLOCKS = 6
 PROBE_CODE = 32
 TONE_START = 0.1e-3
-SETTLE = 2.5e-3
-MEASURED_PERIODS = 6
+SETTLE = 1.5e-3
+MEASURED_PERIODS = 4
 MEAN_CURRENT = "@m.xchan.xenvelope.xcore.xmy1c.msky130_fd_pr__pfet_01v8[id]"
 BAND_B_CURRENT = "@m.xchan.xfilter.xoutput.xmxb.msky130_fd_pr__pfet_01v8[id]"
 

@@ -53,7 +53,7 @@ def test_ripple_in_phase_with_the_tone_gives_nothing():
 
 
 def test_a_late_ripple_counts_by_its_cosine():
-    value, _ = ripple.quadrature_ripple(*record(0.017, phase=math.pi / 3), VDD)
+    value, _ = ripple.quadrature_ripple(*record(0.017, phase=math.pi / 3, points_per_period=4000), VDD)
     assert value == pytest.approx(0.017 * 0.5, rel=5e-3)
 
 
