@@ -4,14 +4,15 @@ The DAC is held at the code nearest the target, estimated from fc at code 32 as 
 does, and the tone (a square at the target) runs through the macro's own output buffer with
 cal_en and hold high and the strobe low, as in the calibration's settle phase. The transient
 starts from the operating point with the tone low. The mean copy is the current out of the
-envelope's mean pin into the comparator's mean load, and the band mean that
-of band_b's output into its own load, read at the two strobe instants of every
-tone period (two and six clocks after the tone's rising edge).
+envelope's mean pin into the comparator's mean load, and the band current that of the filter's
+band_b output into its own load. Both are read at the two strobe instants of every tone period,
+two and six clocks after the tone's rising edge.
 
 ripple_pct is the half difference of the mean copy between the early and the late strobe, over
 its average across the period, averaged over the last periods of the record. The late strobe is
 compared with the average of the early strobes on either side of it, so that the tracker's
-settling, a slow drift, drops out to first order.
+settling, a slow drift, drops out to first order. The tracker is still a few percent below the
+band mean in that window, which moves the figure by as much in relative terms.
 """
 
 import os
@@ -119,7 +120,6 @@ def main():
     print(f"ripple_signed_pct = {100 * ripple:.4f}")
     print(f"band_mean_na = {band * 1e9:.4f}")
     print(f"mean_copy_na = {mean * 1e9:.4f}")
-    print(f"mean_over_band = {mean / band:.4f}")
     print(f"band_quadrature_pct = {100 * band_ripple:.3f}")
     print(f"code = {code}")
     print(f"half = {half}")
