@@ -1,23 +1,25 @@
 .subckt abc_comparator vdd vss band_b mean strobe cal_en trim0 trim1 trim2 trim3 trim4 trim5 cmp
-* gated clock
+* gated clock; the weak pull-up of clk spreads the strongarm's evaluation over 10 to 25 ns, so
+* that it spans many time steps of the step control after the strobe's edge
 xg1 clkb strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg2 clkb cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg3 clkb strobe g34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg4 g34 cal_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xg5 clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg5 clk clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg6 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* diode loads, switched off with cal_en; stacked switches because the inputs float to vdd when off
-xlb band_b band_b sb vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* diode loads of 104 units, switched off with cal_en; stacked switches because the inputs float
+* to vdd when off
+xlb band_b band_b sb vss sky130_fd_pr__nfet_01v8 w=43.68 l=4 nf=104 ad=6.3336 as=6.4554 pd=73.84 ps=75.26
 xsb sb cal_en sb2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb2 sb2 cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlm mean mean sm vss sky130_fd_pr__nfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xlm mean mean sm vss sky130_fd_pr__nfet_01v8 w=43.68 l=4 nf=104 ad=6.3336 as=6.4554 pd=73.84 ps=75.26
 xsm sm cal_en sm2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm2 sm2 cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference trim, binary groups of a diode unit beside the mean load, each unit about 1.5 % of
-* the load at mid trim; a unit is switched by its gate, grounded when off, so that no source
-* node floats between strobes
+* reference trim beside the mean load, binary groups of the load's own unit, so that a unit is
+* 1/136 of the load at mid trim; a group is switched by its gate, grounded when
+* off, so that no source node floats between strobes
 xti5p trimb5 trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xti5n trimb5 trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xti4p trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -32,113 +34,73 @@ xti0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 xti0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtp5 mean trim5 gt5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd5 gt5 trimb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_01 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_02 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_03 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_04 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_05 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_06 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_07 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_08 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_09 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_10 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_11 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_12 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_13 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_14 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_15 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_16 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_17 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_18 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_19 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_20 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_21 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_22 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_23 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_24 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_25 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_26 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_27 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_28 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_29 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_30 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_31 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5_32 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt5 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
 xtp4 mean trim4 gt4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd4 gt4 trimb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_01 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_02 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_03 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_04 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_05 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_06 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_07 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_08 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_09 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_10 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_11 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_12 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_13 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_14 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_15 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4_16 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt4 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
 xtp3 mean trim3 gt3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd3 gt3 trimb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3_01 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3_02 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3_03 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3_04 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3_05 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3_06 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3_07 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3_08 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt3 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
 xtp2 mean trim2 gt2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd2 gt2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt2_01 mean gt2 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt2_02 mean gt2 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt2_03 mean gt2 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt2_04 mean gt2 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt2 mean gt2 sm vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 xtp1 mean trim1 gt1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd1 gt1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt1_01 mean gt1 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt1_02 mean gt1 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt1 mean gt1 sm vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xtp0 mean trim0 gt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd0 gt0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt0_01 mean gt0 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xt0 mean gt0 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * band_b carries the same array with its upper half on, so both inputs see the same capacitance
-* and kickback, and mid trim balances at every corner; m= copies here, because their mismatch only
-* adds to the offset that the trim removes
+* and mid trim balances at every corner
 xbp5 band_b vdd gb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd5 gb5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb5 band_b gb5 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32
+xb5 band_b gb5 sb vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
 xbp4 band_b vss gb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd4 gb4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb4 band_b gb4 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xb4 band_b gb4 sb vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
 xbp3 band_b vss gb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd3 gb3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb3 band_b gb3 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=8
+xb3 band_b gb3 sb vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
 xbp2 band_b vss gb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd2 gb2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb2 band_b gb2 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
+xb2 band_b gb2 sb vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 xbp1 band_b vss gb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd1 gb1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1 band_b gb1 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xb1 band_b gb1 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 xbp0 band_b vss gb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd0 gb0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb0 band_b gb0 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xb0 band_b gb0 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* strongarm; the pair is short, so that its weak-inversion current resolves the latch within
-* 2 us at slow_cold, and 20 um2, so that its offset stays well inside the trim range
-* stacked tail for leakage while idle
-xtail tail clk tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail2 tail2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xin1 p band_b tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin2 q mean tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn1 outa outb p vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2 outb outa q vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp1 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* preamplifier bias, unit copies of both inputs, about 0.45 uA in the tail at every corner
+xca pbn band_b sc vss sky130_fd_pr__nfet_01v8 w=10.08 l=4 nf=24 ad=1.4616 as=1.5834 pd=17.04 ps=18.46
+xcm pbn mean sc vss sky130_fd_pr__nfet_01v8 w=10.08 l=4 nf=24 ad=1.4616 as=1.5834 pd=17.04 ps=18.46
+xsc sc cal_en sc2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc2 sc2 cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpu pbn cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpt ptail pbn vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=4 nf=68 ad=9.86 as=10.15 pd=87.72 ps=90.3
+
+* preamplifier; a standard pmos pair would leave its tail no headroom at slow_cold, and the
+* low-threshold diode loads hold the strongarm pair's gates near 0.8 V; the capacitors take the
+* strongarm's kickback
+xpa pb band_b ptail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpm pm mean ptail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlpb pb pb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlpm pm pm vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcpb pb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcpm pm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* strongarm, low-threshold pair and latch, both well above threshold at slow_cold; stacked tail
+* for leakage while idle
+xtail tail clk tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail2 tail2 clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin1 p pm tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xin2 q pb tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xn1 outa outb p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 outb outa q vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1 outa outb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 outb outa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset
 xr1 outa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -186,6 +148,10 @@ cw_gb3 gb3 vss 1f
 cw_gb2 gb2 vss 1f
 cw_gb1 gb1 vss 1f
 cw_gb0 gb0 vss 1f
+cw_pbn pbn vss 2f
+cw_ptail ptail vss 3f
+cw_pb pb vss 3f
+cw_pm pm vss 3f
 cw_tail tail vss 1f
 cw_p p vss 1f
 cw_q q vss 1f
