@@ -49,7 +49,7 @@ def cells():
 def logic():
     """The fsm in d_cosim: inputs through bridges, outputs to the macro's own buffers."""
     release = timing.CALIBRATE_RELEASE
-    return timing.strobe_grid(timing.edges(release), STOP_MS * 1e-3) + timing.clock() + [
+    return timing.clock() + [
         "vmcu vmcu 0 {vdd}",
         f"vrst_src rst_src 0 pwl(0 0 {release:.9g} 0 {release + 1e-6:.9g} {{vdd}})",
         "ain [rst_pin cmp_out] [rst_n cmp_d] to_logic",

@@ -185,6 +185,8 @@ def nearest_code(prefix):
 
 
 BAND_A_CURRENT = "@m.xchan.xfilter.xoutput.xmxa.msky130_fd_pr__pfet_01v8[id]"
+# the mean copy out of the envelope into the comparator's mean load
+MEAN_CURRENT = "@m.xchan.xenvelope.xcore.xmy1c.msky130_fd_pr__pfet_01v8[id]"
 
 
 def tone_run(name, code, frequency, pieces, stop, step="0.5u", save=(BAND_A_CURRENT,)):

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+import timing
+
 Distortion = namedtuple("Distortion", "thd amplitude rms")
 Margin = namedtuple("Margin", "pm_deg f_unity crossed")
 
@@ -302,3 +304,62 @@ def worst_of(figures, minimum=None, maximum=None):
         return min(margins)
 
     return min(figures, key=margin)
+
+
+def rising_edges(time, wave, level):
+    """Times at which wave rises through level, linearly interpolated."""
+    above = wave > level
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    return [time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]) for k in found]
+
+
+def period_mean(time, wave, centre, period):
+    """Average of wave over one period centred on centre, by the trapezoid rule."""
+    low, high = centre - period / 2, centre + period / 2
+    if low < time[0] or high > time[-1]:
+        raise ValueError(f"the period around {centre:.6g} s leaves the record")
+    return window_mean(time, wave, low, high)
+
+
+def window_mean(time, wave, low, high):
+    """Average of wave from low to high by the trapezoid rule."""
+    inside = (time > low) & (time < high)
+    points = np.concatenate(([low], time[inside], [high]))
+    values = np.interp(points, time, wave)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (high - low))
+
+
+def quadrature_ripple(time, current, tone, vdd, periods=4, clock=timing.TCLK):
+    """Half difference of current at the early and late strobes over its average across the
+    period, as a signed fraction, averaged over the last periods of the record; positive when the
+    early strobe reads higher. Returns (ripple, average current over those periods)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    tone = np.asarray(tone, dtype=float)
+    if not (len(time) == len(current) == len(tone)) or len(time) < 2:
+        raise ValueError("the record's vectors are too short or of unequal length")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(current)) or not np.all(np.isfinite(tone)):
+        raise ValueError("the record holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the record's time does not rise")
+    if periods < 1:
+        raise ValueError(f"at least one period must be measured, not {periods}")
+
+    period = timing.TONE_CLOCKS * clock
+    edges = [edge for edge in rising_edges(time, tone, vdd / 2) if edge + period + timing.STROBE_CLOCKS[0] * clock <= time[-1]]
+    if len(edges) < periods + 1:
+        raise ValueError(f"{len(edges)} complete tone periods in the record, {periods + 1} needed")
+    edges = edges[-(periods + 1):]
+    for first, second in zip(edges, edges[1:]):
+        if abs(second - first - period) > clock / 4:
+            raise ValueError(f"tone edges at {first:.6g} and {second:.6g} s are not one period of {period:.6g} s apart")
+
+    ripples = []
+    for first, second in zip(edges, edges[1:]):
+        early, late, next_early = np.interp([first + timing.STROBE_CLOCKS[0] * clock, first + timing.STROBE_CLOCKS[1] * clock,
+                                             second + timing.STROBE_CLOCKS[0] * clock], time, current)
+        mean = window_mean(time, current, first, second)
+        if mean <= 0:
+            raise ValueError(f"average current {mean:g} over the period from {first:.6g} s")
+        ripples.append(((early + next_early) / 2 - late) / 2 / mean)
+    return float(np.mean(ripples)), window_mean(time, current, edges[0], edges[-1])

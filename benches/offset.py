@@ -94,7 +94,7 @@ def body(code, half, vdd, probe_amplitude):
         f"vramp ramp 0 {ramp}",
         # quadrature with the tone's fundamental, whose rising zero crossing is at the tone's edge
         f"bprobe 0 mic i=v(ramp)*cos(2*pi*{channel.TARGET_HZ:g}*(time-{start:.9g}))",
-    ] + timing.clock() + timing.strobe_grid(start, sweep_end + PERIOD) + held(code, half, vdd) + channel.band_probe()
+    ] + timing.clock() + held(code, half, vdd) + channel.band_probe()
     return lines + cells(), (sweep_start, sweep_end)
 
 
@@ -109,7 +109,7 @@ def search_deck(vdd):
 
 def transient_deck(code, half, vdd, probe_amplitude):
     lines, window = body(code, half, vdd, probe_amplitude)
-    saved = ["v(strobe)", "v(cmp)", "v(tone)", BAND_B_CURRENT] + [f"v(trim{bit})" for bit in range(6)]
+    saved = ["v(strobe)", "v(cmp)", "v(tone)", BAND_B_CURRENT, channel.MEAN_CURRENT] + [f"v(trim{bit})" for bit in range(6)]
     control = [
         *numerics.options(),
         ".control",
@@ -124,33 +124,15 @@ def transient_deck(code, half, vdd, probe_amplitude):
     return lines + control, window
 
 
-def rising_edges(time, wave, level):
-    """Times at which wave rises through level, linearly interpolated."""
-    above = wave > level
-    found = np.nonzero(~above[:-1] & above[1:])[0]
-    return [time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]) for k in found]
-
-
-def period_mean(time, wave, centre, period):
-    """Average of wave over one period centred on centre, by the trapezoid rule."""
-    low, high = centre - period / 2, centre + period / 2
-    if low < time[0] or high > time[-1]:
-        raise ValueError(f"the period around {centre:.6g} s leaves the record")
-    inside = (time > low) & (time < high)
-    points = np.concatenate(([low], time[inside], [high]))
-    values = np.interp(points, time, wave)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / period)
-
-
 def strobe_samples(time, band, strobe, cmp, tone, vdd, window, period=PERIOD, delay=2 * TCLK, settle=5e-9):
     """(phase, deviation over the mean, decision) for every strobe whose edge lies in window."""
     samples = []
-    for edge in rising_edges(time, strobe, vdd / 2):
+    for edge in measure.rising_edges(time, strobe, vdd / 2):
         if not window[0] <= edge <= window[1]:
             continue
         if edge + delay > time[-1]:
             raise ValueError(f"the strobe at {edge:.6g} s has no decision in the record")
-        mean = period_mean(time, band, edge, period)
+        mean = measure.period_mean(time, band, edge, period)
         if mean <= 0:
             raise ValueError(f"band mean {mean:g} at {edge:.6g} s")
         deviation = float(np.interp(edge - settle, time, band)) / mean - 1
@@ -219,12 +201,14 @@ def main():
     samples = strobe_samples(data["time"], band_current, data["v(strobe)"], data["v(cmp)"], data["v(tone)"], vdd,
                              window)
     offset, bounded = vote_offset(period_votes(samples))
+    ripple, _ = measure.quadrature_ripple(data["time"], np.abs(data[channel.MEAN_CURRENT.lower()]), data["v(tone)"], vdd)
     trims = [int(sum((data[f"v(trim{bit})"][index] > vdd / 2) << bit for bit in range(6)))
              for index in (np.searchsorted(data["time"], window[0]), -1)]
 
     if not bounded:
         print("note: every vote went one way; offset_pct is the sweep's extreme, a lower bound")
     print(f"offset_pct = {100 * offset:.4f}")
+    print(f"ripple_pct = {abs(100 * ripple):.4f}")
     print(f"code = {code}")
     print(f"half = {half}")
     print(f"fc_probe_code_hz = {fc:.2f}")

@@ -25,68 +25,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
 import offset
+from timing import PERIOD
 
-TCLK = 1 / 32768
-PERIOD = 8 * TCLK
-EARLY_CLOCKS = 2
-LATE_CLOCKS = 6
 PROBE_CODE = 32
 TONE_START = 0.1e-3
 SETTLE = 1.5e-3
 MEASURED_PERIODS = 4
-MEAN_CURRENT = "@m.xchan.xenvelope.xcore.xmy1c.msky130_fd_pr__pfet_01v8[id]"
 BAND_B_CURRENT = "@m.xchan.xfilter.xoutput.xmxb.msky130_fd_pr__pfet_01v8[id]"
-
-
-def rising_edges(time, wave, level):
-    """Times at which wave rises through level, linearly interpolated."""
-    above = wave > level
-    found = np.nonzero(~above[:-1] & above[1:])[0]
-    return [float(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])) for k in found]
-
-
-def average(time, wave, low, high):
-    """Average of wave from low to high by the trapezoid rule."""
-    inside = (time > low) & (time < high)
-    points = np.concatenate(([low], time[inside], [high]))
-    values = np.interp(points, time, wave)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (high - low))
-
-
-def quadrature_ripple(time, current, tone, vdd, periods=MEASURED_PERIODS, clock=TCLK):
-    """Half difference of current at the early and late strobes over its average across the
-    period, as a signed fraction, averaged over the last periods of the record; positive when the
-    early strobe reads higher. Returns (ripple, average current over those periods)."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    tone = np.asarray(tone, dtype=float)
-    if not (len(time) == len(current) == len(tone)) or len(time) < 2:
-        raise ValueError("the record's vectors are too short or of unequal length")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(current)) or not np.all(np.isfinite(tone)):
-        raise ValueError("the record holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("the record's time does not rise")
-    if periods < 1:
-        raise ValueError(f"at least one period must be measured, not {periods}")
-
-    period = 8 * clock
-    edges = [edge for edge in rising_edges(time, tone, vdd / 2) if edge + period + EARLY_CLOCKS * clock <= time[-1]]
-    if len(edges) < periods + 1:
-        raise ValueError(f"{len(edges)} complete tone periods in the record, {periods + 1} needed")
-    edges = edges[-(periods + 1):]
-    for first, second in zip(edges, edges[1:]):
-        if abs(second - first - period) > clock / 4:
-            raise ValueError(f"tone edges at {first:.6g} and {second:.6g} s are not one period of {period:.6g} s apart")
-
-    ripples = []
-    for first, second in zip(edges, edges[1:]):
-        early, late, next_early = np.interp([first + EARLY_CLOCKS * clock, first + LATE_CLOCKS * clock,
-                                             second + EARLY_CLOCKS * clock], time, current)
-        mean = average(time, current, first, second)
-        if mean <= 0:
-            raise ValueError(f"average current {mean:g} over the period from {first:.6g} s")
-        ripples.append(((early + next_early) / 2 - late) / 2 / mean)
-    return float(np.mean(ripples)), average(time, current, edges[0], edges[-1])
 
 
 def controls(code, half, vdd):
@@ -108,13 +53,13 @@ def main():
     code, half, _, fc = offset.estimate_code(*channel.band_current("ripple_search"))
 
     stop = TONE_START + SETTLE + (MEASURED_PERIODS + 1.5) * PERIOD
-    saved = ["v(tone)", MEAN_CURRENT, BAND_B_CURRENT]
+    saved = ["v(tone)", channel.MEAN_CURRENT, BAND_B_CURRENT]
     control = ["save " + " ".join(saved), f"tran 10u {stop:.9g}", "set wr_singlescale", "set wr_vecnames",
                "wrdata ripple_tran.txt " + " ".join(saved), "rusage trantime"]
     channel.run("ripple_tran.sp", deck(code, half, vdd, control), minutes=10)
     data = measure.read_wrdata(channel.folder() / "ripple_tran.txt")
-    ripple, mean = quadrature_ripple(data["time"], np.abs(data[MEAN_CURRENT.lower()]), data["v(tone)"], vdd)
-    band_ripple, band = quadrature_ripple(data["time"], np.abs(data[BAND_B_CURRENT.lower()]), data["v(tone)"], vdd)
+    ripple, mean = measure.quadrature_ripple(data["time"], np.abs(data[channel.MEAN_CURRENT.lower()]), data["v(tone)"], vdd, MEASURED_PERIODS)
+    band_ripple, band = measure.quadrature_ripple(data["time"], np.abs(data[BAND_B_CURRENT.lower()]), data["v(tone)"], vdd, MEASURED_PERIODS)
 
     print(f"ripple_pct = {abs(100 * ripple):.4f}")
     print(f"ripple_signed_pct = {100 * ripple:.4f}")

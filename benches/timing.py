@@ -63,20 +63,3 @@ def clock():
         f"init_phase={-lag_degrees:.9g} rise_delay=1e-12 fall_delay=1e-12",
     ]
 
-
-def strobe_grid(first_edge, stop, points=12, spacing=250e-9):
-    """A bench source whose corners force time points through the first 3 us after every strobe.
-
-    The latch resolves over one to two microseconds, which the default step control crosses in
-    a few steps and can then resolve the wrong way. One piecewise-linear source with a corner
-    every spacing costs far fewer steps than pulse trains, whose nanosecond edges each restart
-    the step control; it touches nothing but a resistor.
-    """
-    corners = ["0 0"]
-    level = 0
-    for strobe in strobes(first_edge, stop):
-        for index in range(points):
-            level = 1 - level
-            corners.append(f"{strobe + (index + 0.5) * spacing:.9g} {level}")
-    rows = [" ".join(corners[start:start + 8]) for start in range(0, len(corners), 8)]
-    return ["vgrid grid 0 pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )", "rgrid grid 0 1meg"]

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 import offset  # noqa: E402
 import timing  # noqa: E402
 
@@ -34,21 +35,21 @@ def strobed_record(deviations, decisions, mean=20e-9, period=timing.PERIOD):
 def test_rising_edges_interpolates_and_ignores_falling_edges():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     wave = np.array([0.0, 2.0, 0.0, 0.0, 1.0])
-    assert offset.rising_edges(time, wave, 0.5) == pytest.approx([0.25, 3.5])
+    assert measure.rising_edges(time, wave, 0.5) == pytest.approx([0.25, 3.5])
 
 
 def test_period_mean_of_a_sine_on_an_offset():
     period = 1e-3
     time = np.linspace(0, 5e-3, 5001)
     wave = 3.0 + 2.0 * np.sin(2 * math.pi * time / period)
-    assert offset.period_mean(time, wave, 2.2e-3, period) == pytest.approx(3.0, abs=1e-4)
-    assert offset.period_mean(time, 2 * wave, 2.2e-3, period) == pytest.approx(6.0, abs=2e-4)
+    assert measure.period_mean(time, wave, 2.2e-3, period) == pytest.approx(3.0, abs=1e-4)
+    assert measure.period_mean(time, 2 * wave, 2.2e-3, period) == pytest.approx(6.0, abs=2e-4)
 
 
 def test_period_mean_outside_the_record_fails():
     time = np.linspace(0, 1e-3, 101)
     with pytest.raises(ValueError):
-        offset.period_mean(time, np.ones_like(time), 0.9e-3, 0.5e-3)
+        measure.period_mean(time, np.ones_like(time), 0.9e-3, 0.5e-3)
 
 
 # strobe samples
@@ -58,7 +59,7 @@ def test_strobe_samples_reads_deviation_phase_and_decision():
     samples = offset.strobe_samples(time, band, strobe, cmp, tone, VDD, (0, time[-1]), settle=0.0)
     assert [phase for phase, _, _ in samples] == ["early", "late", "early"]
     assert [decision for _, _, decision in samples] == [True, False, True]
-    means = [offset.period_mean(time, band, edge, timing.PERIOD) for edge in edges]
+    means = [measure.period_mean(time, band, edge, timing.PERIOD) for edge in edges]
     for (_, deviation, _), expected, mean in zip(samples, [0.05, -0.02, -0.07], means):
         assert deviation == pytest.approx((1 + expected) * 20e-9 / mean - 1, abs=1e-4)
 

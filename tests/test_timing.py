@@ -1,4 +1,3 @@
-import re
 import sys
 from pathlib import Path
 
@@ -37,17 +36,6 @@ def test_strobes_fall_at_clocks_two_and_six_of_each_period():
     cut = timing.strobes(first, first + 4 * timing.TCLK)
     assert cut == pytest.approx([first + 2 * timing.TCLK])
     assert timing.strobes(first, first) == []
-
-
-def test_strobe_grid_corners_follow_each_strobe():
-    first = 1e-3
-    lines = timing.strobe_grid(first, first + timing.PERIOD, points=4, spacing=1e-6)
-    text = " ".join(line.lstrip("+") for line in lines[:-1])
-    times = [float(value) for value in re.findall(r"([-+0-9.e]+) [01]\b", text.split("pwl(")[1])]
-    early, late = first + 2 * timing.TCLK, first + 6 * timing.TCLK
-    expected = [0] + [early + (k + 0.5) * 1e-6 for k in range(4)] + [late + (k + 0.5) * 1e-6 for k in range(4)]
-    assert times == pytest.approx(expected, abs=1e-11)
-    assert lines[-1] == "rgrid grid 0 1meg"
 
 
 def test_clock_is_a_digital_source_at_the_clock_frequency():
