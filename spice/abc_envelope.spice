@@ -140,7 +140,7 @@ xmd7d nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4
 xmy0 ym0 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmy0c ny pcas ym0 vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the copy's own pole, well below the tone because the diode carries an eighth of the mean. it
-* turns the tracker's ripple away from quadrature, 0.03 to 0.05 % of the mean at the strobes
+* turns the tracker's ripple away from quadrature, 0.02 to 0.05 % of the mean at the strobes
 * against 1.0 to 1.4 % without it. to vss so that the diode charges it at start-up at full current
 xcy ny vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xmm1 ym1 ny vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -375,3 +375,42 @@ and ending at code 0 when the passes still differ by more than 2 after the last 
 5 cases of a steady sound at the tone, whose passes sit up to 8 codes apart and whose mean had
 set fc within 1.9 %. The decision itself still leaves out the vote of each bit's last period;
 counting it would change the codes of signed-off runs, so it stays as it is.
+
+## Mean copy rippling in quadrature with the tone
+
+The mean tracker is a first-order low-pass near 110 Hz, so at the tone its ripple lags the band
+by nearly 90 degrees and peaks at the strobes, +r at one and -r at the other. The ripple bench
+(tone running at the code nearest the target, schematic blocks around the extracted core) read
+1.295 % of the mean at tt, 1.442 % at slow_cold and 1.017 % at fast_hot (2026-12-21), against
+0.5 %. The mean output now has a pole of its own: eight equal cascode units split the copy, one
+feeds a diode with 9.8 pF on its gate and the other seven a dump diode of seven such units, and
+eight units of that diode drive the mean pin. The pole lies far below the tone at an eighth of
+the mean, and the same bench then read 0.030 %, 0.021 % and 0.047 %. The copy's branch draws the
+same current as before, and the envelope's supply current with cal_en low changed from 78.95 nA
+to 78.59 nA at tt (scratch transient of the channel, 6 ms, envelope supply split off).
+After a supply ramp with the tone from 0.56 ms (scratch transient, 8 ms, cal_en high from
+0.5 ms), the mean copy stays within 1 % of the band from 7.15 ms at tt, 6.91 ms at slow_cold and
+7.4 ms at fast_hot, one tone period or less after the tracker alone (6.91, 6.91 and 7.15 ms).
+In 10 mismatch samples of the ripple bench at slow_cold the ripple stayed at or below 0.053 %
+(1.30 to 1.59 % before), and the mean copy over the band spread by 10.1 % sigma against 9.4 %
+before. The draws are not the same chips, because the new units move the order of the random
+instances.
+
+Two ways of taking an eighth failed first. A copy device of an eighth sets the ratio by its
+geometry: against the w 8 l 4 band diode, a stack of eight such devices carried 1/6.7 to 1/7.0
+of its current over the three corners, and a single w 1 device 1/9.8 to 1/12.6 (scratch .op
+decks). Grouped devices (w = 8 units, nf = 8) carried 1.09 to 1.20 times eight separate w 2 l 8
+nfet units and 0.67 to 0.71 times eight pfet units in the same decks, far from the 0.2 % that a
+group must hold, so every unit here is its own instance.
+
+## Splitter at the edge of saturation at slow_cold
+
+The first splitter had w 2 l 8 units and one w 14 dump diode. In the ripple bench at slow_cold
+the mean copy came out 2.3 % above the band, against 0.1 % before (2026-12-21). At 1.5 V the
+units had only 80 to 120 mV across them, about four thermal voltages, and the dump diode sat
+40 mV below ny, so the unit into ny carried more than its share. The units are now w 1 l 16,
+which lowers their common source by about 45 mV, and the dump diode is seven units of ny's own
+diode. In the operating point of the same bench the path from the copy device to the mean pin
+then holds its ratio within 0.1 % at all three corners, and the mean copy over band_b moved from
+1.0032, 0.9986 and 1.0064 to 1.0054, 1.0002 and 1.0091 at tt, slow_cold and fast_hot, through
+the band diode's new cascode.
