@@ -53,7 +53,7 @@ module abc_calibration #(
   logic       half_next, done_next, tone_next, strobe_next, cal_en_next, hold_next;
 
   logic       failed;
-  logic       period_end, running, tracking, inverted, inverted_next, voting;
+  logic       period_end, running, strobing, tracking, inverted, inverted_next, voting;
   logic [6:0] trim_step, trim_raised;
   logic [5:0] decided_a, decided_b, final_code;
   logic [6:0] difference, distance, setting;
@@ -259,7 +259,11 @@ module abc_calibration #(
 
     running = (state_next == SETTLE) || (state_next == SEARCH);
     tone_next = running && ((phase_next < 3'd4) != inverted_next);
-    strobe_next = running && (phase_next == STROBE_PHASE || phase_next == STROBE_LATE_PHASE);
+
+    // the comparator is strobed only while its reads are used, and each strobe falls on a tone
+    // edge, so that a simulation restarts its step control at four clock edges a period, not six
+    strobing = (state_next == SEARCH) || (state_next == SETTLE && periods_next >= TRIM_FIRST);
+    strobe_next = strobing && (phase_next[2:1] == STROBE_PHASE[2:1] || phase_next[2:1] == STROBE_LATE_PHASE[2:1]);
   end
 
   always_ff @(posedge gated_clk or negedge reset_n)
