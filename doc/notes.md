@@ -375,3 +375,38 @@ and ending at code 0 when the passes still differ by more than 2 after the last 
 5 cases of a steady sound at the tone, whose passes sit up to 8 codes apart and whose mean had
 set fc within 1.9 %. The decision itself still leaves out the vote of each bit's last period;
 counting it would change the codes of signed-off runs, so it stays as it is.
+
+## Bench clock through a buffer
+
+In calibrate and offset the logic's clock was a pulse with 2 ns edges through a
+sky130_fd_sc_hd__buf_2 and an adc_bridge, although CLK reaches nothing but the logic. Each edge
+restarted the step control, and the first 4 ms of calibrate's transient at tt (a copy of the deck
+with its stop time cut, 2026-12-21) took 58,054 Newton iterations, 12,552 time points and 96 s of
+CPU. CLK now enters d_cosim from a d_osc with a constant control, and the clock's buffer has left
+both decks of each bench. The same 4 ms then took 30,335 iterations and 7,463 points.
+
+d_osc ignores its rise and fall delays. The first run with it put every tone and strobe edge
+2.2 ns ahead of the old deck's, because the old clock reached the logic halfway up its edge plus
+the buffer and the bridge's 1 ns. The clock now starts with a phase lag of 2.2 ns, and over the
+first 4 ms the 15 rising tone edges lie within -0.12 to +0.02 ns and the 28 strobe edges within
+-0.24 to +0.15 ns of the old deck's.
+
+## DAC groups off their units at the process corners
+
+Each binary group of the DAC (the reference diode's 8 units, the base of 32 and the code bits) is
+now one device of k fingers (w = 2k, nf = k) in place of k unit devices. An .op of every group
+against k separate units at the same gate and drain (0.47 nA a unit, drains at 0.5 V and 0.2 V,
+scratch deck, 2026-12-21) gave at tt group currents within 0.10 % of their units' (worst -0.102 %,
+32 units at 0.5 V). The channel currents agree to 1e-11, and the rest is the 1 pA per volt of
+rshunt on the internal nodes of each separate unit. The same deck at slow_cold gave +2.7 % for 2
+units up to +5.3 % for 32, and at fast_hot -2.1 % to -4.1 %. The kit scales its corner shift of
+the threshold (15 mV at ss and ff) by a narrow-width factor of the whole width, 0.035 x 7 / w +
+0.965, not of the finger, so a group of 32 shifts like one 64 um device. The same factor scales
+the mismatch draw, so a group draws 6 % (2 units) to 11 % (32 units) less threshold sigma than
+its units do in sum.
+
+The groups stay, since the reference diode is a group as well and the ratios move far less than
+the groups' currents. In reach without mismatch, fc at codes 2 and 61 rose by 0.5 % at slow_cold
+(2764.1 and 7130.6 Hz against 2749.7 and 7095.8 Hz with the units) and fell by 0.6 % at fast_hot
+(2148.0 and 5552.1 Hz against 2161.3 and 5586.7 Hz), and ac at tt gave fc at code 24 of 4090.1 Hz
+against 4094.1 Hz.
