@@ -391,6 +391,14 @@ the buffer and the bridge's 1 ns. The clock now starts with a phase lag of 2.2 n
 first 4 ms the 15 rising tone edges lie within -0.12 to +0.02 ns and the 28 strobe edges within
 -0.24 to +0.15 ns of the old deck's.
 
+d_cosim reports "XSPICE time is behind vtime" when ngspice accepts a time point behind the time to
+which the logic has already run. The offset transient at tt printed it 18 times with the old clock
+and 78 times with d_osc, and calibrate at tt 155 times, every time at a rising clock edge, mostly
+at the strobe's edges, with ngspice 66 ns to 1.8 us behind. No input event arrived in the past
+and no output was scheduled with an impossible delay in any of these runs, and the offset
+transient gave the same vote in all 18 periods of its sweep with both clocks (offset_pct 1.6239 %
+with the old clock, 1.6592 % with d_osc, the half differences within 0.08 % of the mean).
+
 ## DAC groups off their units at the process corners
 
 Each binary group of the DAC (the reference diode's 8 units, the base of 32 and the code bits) is
