@@ -3,10 +3,11 @@
 .subckt abc_dac vdd vss iunit code0 code1 code2 code3 code4 code5 half idac
 
 * reference diode, 8.5 units: 4 na in gives units of 0.47 na, so the typical code lands near 23
-* each group of k units of 2/8 is one device of k fingers (w = 2k, nf = k), so it keeps the unit's
-* model bin and effective width and draws one mismatch for the group's whole area, where m= copies
-* would share a single draw of one unit's size. The kit scales its threshold shifts by the whole
-* width, so at ss and ff a group of 32 carries about 5 % more or 4 % less than its units would.
+* each group of k units of 2/8 is one device of k fingers (w = 2k, nf = k): the unit's model bin and
+* effective width, and one mismatch draw for the group's whole area, where m= copies would share one
+* draw of a unit's size
+* the kit scales its threshold shifts by the whole width, so at ss and ff a group of 32 carries
+* about 5 % more or 4 % less than its separate units would
 xmd iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
 xmdh iunit iunit vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcg iunit vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

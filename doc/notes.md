@@ -418,3 +418,11 @@ the groups' currents. In reach without mismatch, fc at codes 2 and 61 rose by 0.
 (2764.1 and 7130.6 Hz against 2749.7 and 7095.8 Hz with the units) and fell by 0.6 % at fast_hot
 (2148.0 and 5552.1 Hz against 2161.3 and 5586.7 Hz), and ac at tt gave fc at code 24 of 4090.1 Hz
 against 4094.1 Hz.
+
+The groups draw fewer random numbers, so every device after the DAC draws differently and each
+mismatch sample is another chip. ac and reach with 30 samples (2026-12-21) gave q sigma 4.00 %,
+fc at code 2 at most 3222 Hz and at code 61 at least 5699 Hz at slow_cold, and 4593 Hz at code 61
+at fast_hot, against 3.15 %, 3040 Hz, 6215 Hz and 4997 Hz in the sign-off run of 73d7a81. With 95
+dummy devices at the end of the DAC, so that every later device drew as before (scratch run), the
+same rows gave 3.16 %, 3028 Hz, 6186 Hz and 4924 Hz, so the groups themselves moved them little
+and the rest is the new set of chips.
