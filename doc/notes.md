@@ -417,7 +417,9 @@ The groups stay, since the reference diode is a group as well and the ratios mov
 the groups' currents. In reach without mismatch, fc at codes 2 and 61 rose by 0.5 % at slow_cold
 (2764.1 and 7130.6 Hz against 2749.7 and 7095.8 Hz with the units) and fell by 0.6 % at fast_hot
 (2148.0 and 5552.1 Hz against 2161.3 and 5586.7 Hz), and ac at tt gave fc at code 24 of 4090.1 Hz
-against 4094.1 Hz.
+against 4094.1 Hz. The offset bench at tt moved from 1.6592 % to 2.0450 % with the same votes in
+every period, because its figure is the half difference of the one period that did not vote,
+and those differences shift with fc by up to 0.46 % of the mean.
 
 The groups draw fewer random numbers, so every device after the DAC draws differently and each
 mismatch sample is another chip. ac and reach with 30 samples (2026-12-21) gave q sigma 4.00 %,
