@@ -414,3 +414,56 @@ diode. In the operating point of the same bench the path from the copy device to
 then holds its ratio within 0.1 % at all three corners, and the mean copy over band_b moved from
 1.0032, 0.9986 and 1.0064 to 1.0054, 1.0002 and 1.0091 at tt, slow_cold and fast_hot, through
 the band diode's new cascode.
+
+## Bench clock through a buffer
+
+In calibrate and offset the logic's clock was a pulse with 2 ns edges through a
+sky130_fd_sc_hd__buf_2 and an adc_bridge, although CLK reaches nothing but the logic. Each edge
+restarted the step control, and the first 4 ms of calibrate's transient at tt (a copy of the deck
+with its stop time cut, 2026-12-21) took 58,054 Newton iterations, 12,552 time points and 96 s of
+CPU. CLK now enters d_cosim from a d_osc with a constant control, and the clock's buffer has left
+both decks of each bench. The same 4 ms then took 30,335 iterations and 7,463 points.
+
+d_osc ignores its rise and fall delays. The first run with it put every tone and strobe edge
+2.2 ns ahead of the old deck's, because the old clock reached the logic halfway up its edge plus
+the buffer and the bridge's 1 ns. The clock now starts with a phase lag of 2.2 ns, and over the
+first 4 ms the 15 rising tone edges lie within -0.12 to +0.02 ns and the 28 strobe edges within
+-0.24 to +0.15 ns of the old deck's.
+
+d_cosim reports "XSPICE time is behind vtime" when ngspice accepts a time point behind the time to
+which the logic has already run. The offset transient at tt printed it 18 times with the old clock
+and 78 times with d_osc, and calibrate at tt 155 times, every time at a rising clock edge, mostly
+at the strobe's edges, with ngspice 66 ns to 1.8 us behind. No input event arrived in the past
+and no output was scheduled with an impossible delay in any of these runs, and the offset
+transient gave the same vote in all 18 periods of its sweep with both clocks (offset_pct 1.6239 %
+with the old clock, 1.6592 % with d_osc, the half differences within 0.08 % of the mean).
+
+## DAC groups off their units at the process corners
+
+Each binary group of the DAC (the reference diode's 8 units, the base of 32 and the code bits) is
+now one device of k fingers (w = 2k, nf = k) in place of k unit devices. An .op of every group
+against k separate units at the same gate and drain (0.47 nA a unit, drains at 0.5 V and 0.2 V,
+scratch deck, 2026-12-21) gave at tt group currents within 0.10 % of their units' (worst -0.102 %,
+32 units at 0.5 V). The channel currents agree to 1e-11, and the rest is the 1 pA per volt of
+rshunt on the internal nodes of each separate unit. The same deck at slow_cold gave +2.7 % for 2
+units up to +5.3 % for 32, and at fast_hot -2.1 % to -4.1 %. The kit scales its corner shift of
+the threshold (15 mV at ss and ff) by a narrow-width factor of the whole width, 0.035 x 7 / w +
+0.965, not of the finger, so a group of 32 shifts like one 64 um device. The same factor scales
+the mismatch draw, so a group draws 6 % (2 units) to 11 % (32 units) less threshold sigma than
+its units do in sum.
+
+The groups stay, since the reference diode is a group as well and the ratios move far less than
+the groups' currents. In reach without mismatch, fc at codes 2 and 61 rose by 0.5 % at slow_cold
+(2764.1 and 7130.6 Hz against 2749.7 and 7095.8 Hz with the units) and fell by 0.6 % at fast_hot
+(2148.0 and 5552.1 Hz against 2161.3 and 5586.7 Hz), and ac at tt gave fc at code 24 of 4090.1 Hz
+against 4094.1 Hz. The offset bench at tt moved from 1.6592 % to 2.0450 % with the same votes in
+every period, because its figure is the half difference of the one period that did not vote,
+and those differences shift with fc by up to 0.46 % of the mean.
+
+The groups draw fewer random numbers, so every device after the DAC draws differently and each
+mismatch sample is another chip. ac and reach with 30 samples (2026-12-21) gave q sigma 4.00 %,
+fc at code 2 at most 3222 Hz and at code 61 at least 5699 Hz at slow_cold, and 4593 Hz at code 61
+at fast_hot, against 3.15 %, 3040 Hz, 6215 Hz and 4997 Hz in the sign-off run of 73d7a81. With 95
+dummy devices at the end of the DAC, so that every later device drew as before (scratch run), the
+same rows gave 3.16 %, 3028 Hz, 6186 Hz and 4924 Hz, so the groups themselves moved them little
+and the rest is the new set of chips.
