@@ -4,9 +4,12 @@ import os
 
 STEP = "2u"
 
-# ci settings; make convergence holds the figures they give to those of the reference
+# ci settings; make convergence holds the figures they give to those of the reference. The
+# comparison rests on subthreshold diode voltages, where 1 % of current is about 0.35 mV on 0.3 V,
+# so ngspice's default reltol of 1e-3 decides it by its own error; trtol can then stay at 7.
+CI_RELTOL = 1e-4
 CI_MAX_STEP = "2u"
-CI_TRTOL = 1
+CI_TRTOL = 7
 
 # reference
 REFERENCE_RELTOL = 1e-4
@@ -24,10 +27,8 @@ def reference():
 
 def options():
     """Option lines of a clocked transient deck."""
-    lines = [".option klu"]
-    if reference():
-        lines.append(f".option reltol={REFERENCE_RELTOL:g}")
-    return lines
+    reltol = REFERENCE_RELTOL if reference() else CI_RELTOL
+    return [".option klu", f".option reltol={reltol:g}"]
 
 
 def tran(stop, uic=False):
