@@ -84,12 +84,13 @@ crossings: cosim layout
 	done
 
 # outside CI: calibrate and offset at the CI numerics and at the reference (reltol 1e-4, 0.2 us
-# steps, trtol 1) on the same chips, at tt and on mismatch sample 1 at slow_cold
+# steps, trtol 1) on the same chips, at tt and on mismatch samples 1 and 2 at slow_cold (signoff
+# takes no single sample)
 convergence: venv cosim layout
 	mkdir -p build/closure
 	for numerics in ci reference; do \
 	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner tt --samples 0 -j 2 --out build/closure/convergence_tt_$$numerics; \
-	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner slow_cold --samples 1 -j 2 --out build/closure/convergence_slow_cold_$$numerics; \
+	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner slow_cold --samples 2 -j 2 --out build/closure/convergence_slow_cold_$$numerics; \
 	done
 	for corner in tt slow_cold; do \
 	  python3 benches/convergence.py build/closure/convergence_$${corner}_ci build/closure/convergence_$${corner}_reference | tee build/closure/convergence_$$corner.md; \

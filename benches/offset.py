@@ -1,9 +1,11 @@
 """Offset of the comparison as the search sees it, with the tone running and the comparator clocked.
 
-The DAC is held at the code nearest the target, estimated from fc at code 32 (fc rises as 32 plus
-the code) by .ac of the band current, in a deck with the same cells in the same order as the
-transient. The transient starts from the channel's operating point with the logic in d_cosim, so
-the tone, both strobes and the reference trim run as in calibration. A probe current at MIC in
+The DAC is held at the setting nearest the target, estimated from fc at code 32 (fc rises as 32
+plus the code) by .ac of the band current and estimated again from fc at that setting, in decks
+with the same cells in the same order as the transient. The transient starts from the channel's
+operating point with the logic in d_cosim, built with its trim starting after the first settle
+period, since the mean has settled at the operating point, so the tone, both strobes and the
+reference trim run as in calibration. A probe current at MIC in
 quadrature with the tone's fundamental ramps from 0 to +A and then to -A, so that the band
 current at the strobes passes its mean twice, as the tone's own response does at the codes that
 the search visits. The trim centres itself on the first pass, and the second is read.
@@ -44,7 +46,7 @@ PROBE_CODE = 32
 SETTLE_PERIODS = 2
 CENTRE_PERIODS = 8
 SWEEP_PERIODS = 12
-PROBE_DEVIATION = 0.06
+PROBE_DEVIATION = 0.08
 SWEEP_MIN = 0.04
 
 
@@ -98,10 +100,10 @@ def body(code, half, vdd, probe_amplitude):
     return lines + cells(), (sweep_start, sweep_end)
 
 
-def search_deck(vdd):
-    """Band current per MIC current at the probe code, and the band current at its operating point."""
-    lines, _ = body(PROBE_CODE, 0, vdd, 0.0)
-    control = channel.band_sweeps("offset_search")
+def search_deck(vdd, name, code=PROBE_CODE, half=0):
+    """Band current per MIC current at one setting, and the band current at its operating point."""
+    lines, _ = body(code, half, vdd, 0.0)
+    control = channel.band_sweeps(name)
     control.insert(1, f"let band_dc = abs({channel.BAND_A_CURRENT})")
     control.insert(2, "print band_dc")
     return lines + [".control", *control, ".endc"]
@@ -187,9 +189,14 @@ def main():
     head = channel.includes() + channel.surroundings()
 
     # the same cells in the same order in both decks, so that a mismatch sample is one chip
-    text = channel.run("offset_search.sp", head + search_deck(vdd), minutes=10)
+    text = channel.run("offset_search.sp", head + search_deck(vdd, "offset_search"), minutes=10)
     band = channel.value(text, "band_dc")
     code, half, gain, fc = estimate_code(*channel.band_current("offset_search"))
+
+    # fc does not rise exactly as 32 plus the code at every corner, so the setting found is
+    # estimated once more from its own fc; a tone left off quadrature would shift the sweep
+    channel.run("offset_refine.sp", head + search_deck(vdd, "offset_refine", code, half), minutes=10)
+    code, half, gain, _ = estimate_code(*channel.band_current("offset_refine"), probe_code=code + half / 2)
     if not (gain > 0 and band > 0):
         raise SystemExit(f"gain {gain:g} and band current {band:g} must be positive")
     amplitude = PROBE_DEVIATION * band / gain

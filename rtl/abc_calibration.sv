@@ -23,7 +23,7 @@ module abc_calibration #(
   localparam logic [2:0] STROBE_LATE_PHASE = 3'd6;
   localparam logic [5:0] TRIM_MID = 6'd32;
   localparam logic [1:0] RETRIES_MAX = 2'd2;
-  localparam logic [2:0] RUN_LAST = 3'd4;
+  localparam logic [1:0] RUN_LAST = 2'd3;
   localparam logic [4:0] TRIM_FIRST = TRIM_START[4:0];
   localparam logic [5:0] TRIAL_MSB = 6'b100000;
 
@@ -45,7 +45,7 @@ module abc_calibration #(
   logic [3:0] vote;
   logic       early, early_next;
   logic [5:0] trim_next;
-  logic [2:0] run, run_next;
+  logic [1:0] run, run_next;
   logic       lowering, lowering_next;
   logic       strong_a, strong_a_next, strong_b, strong_b_next;
   logic       clamped, clamped_next;
@@ -231,18 +231,19 @@ module abc_calibration #(
     // reference trim: each strobe is read two clocks after its edge, and at the end of a period
     // two agreeing reads move the trim. A high read means the band is above the reference, and
     // more trim widens the mean load, which lowers the reference. The step doubles with each
-    // further move the same way, up to 16, so that the trim keeps up with the search, and restarts
-    // at 1 on a reversal. It holds at mid through the start of the settle phase, because the mean
-    // copy is still settling there and would run it to a rail.
+    // further move the same way, up to 8 units (about 6 % of the mean), so that the trim keeps up
+    // with the search without overshooting it, and restarts at 1 on a reversal. It holds at mid
+    // through the start of the settle phase, because the mean copy is still settling there and
+    // would run it to a rail.
     if (tracking && phase == STROBE_PHASE + 3'd1)
       early_next = cmp;
 
     if (tracking && period_end) begin
-      run_next = 3'd0;
+      run_next = 2'd0;
       if (early == cmp) begin
         lowering_next = cmp;
         if (lowering == cmp && run != RUN_LAST)
-          run_next = run + 3'd1;
+          run_next = run + 2'd1;
         else if (lowering == cmp)
           run_next = run;
         if (cmp)
@@ -279,7 +280,7 @@ module abc_calibration #(
       tally_b <= 4'd0;
       early <= 1'b0;
       trim <= TRIM_MID;
-      run <= 3'd0;
+      run <= 2'd0;
       lowering <= 1'b0;
       strong_a <= 1'b0;
       strong_b <= 1'b0;

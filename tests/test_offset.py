@@ -177,7 +177,7 @@ def random_instances(lines):
 
 
 def test_search_and_transient_decks_list_the_same_cells_in_the_same_order():
-    search = offset.search_deck(VDD)
+    search = offset.search_deck(VDD, "offset_search")
     assert any(line.startswith("acal ") for line in search)
     transient, _ = offset.transient_deck(23, 0, VDD, 5e-9)
     assert random_instances(search) == random_instances(transient)
@@ -185,7 +185,7 @@ def test_search_and_transient_decks_list_the_same_cells_in_the_same_order():
 
 
 def test_clock_reaches_the_logic_alone():
-    for deck in (offset.search_deck(VDD), offset.transient_deck(23, 0, VDD, 5e-9)[0]):
+    for deck in (offset.search_deck(VDD, "offset_search"), offset.transient_deck(23, 0, VDD, 5e-9)[0]):
         for line in timing.clock():
             assert line in deck
         assert not any("clk_src" in line or "clk_pin" in line for line in deck)
@@ -197,3 +197,11 @@ def test_probe_is_in_quadrature_with_the_tone():
     probe = next(line for line in transient if line.startswith("bprobe"))
     assert f"cos(2*pi*4096*(time-{timing.edges(timing.OFFSET_RELEASE):.9g}))" in probe
     assert window[1] - window[0] == pytest.approx(offset.SWEEP_PERIODS * timing.PERIOD)
+
+
+def test_refine_deck_holds_the_setting_it_is_given():
+    lines = "\n".join(offset.search_deck(VDD, "offset_refine", 37, 1))
+    for bit, level in enumerate((1, 0, 1, 0, 0, 1)):
+        assert f"vcode{bit}_in code{bit}_in 0 {VDD * level:g}" in lines
+    assert f"vhalf_in half_in 0 {VDD:g}" in lines
+    assert "wrdata offset_refine_v.txt" in lines

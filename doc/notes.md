@@ -467,3 +467,45 @@ at fast_hot, against 3.15 %, 3040 Hz, 6215 Hz and 4997 Hz in the sign-off run of
 dummy devices at the end of the DAC, so that every later device drew as before (scratch run), the
 same rows gave 3.16 %, 3028 Hz, 6186 Hz and 4924 Hz, so the groups themselves moved them little
 and the rest is the new set of chips.
+
+## Trim on its rail while the mean settles
+
+In six calibrations outside the project's runs the reference trim sat on its rail for 1 to
+2.4 ms of the settle phase, and under a slower supply ramp it was still 12 to 16 units from its
+final value when bit 5 was decided, because it tracked the mean copy while the copy was still
+settling. The trim now holds at mid for the first 16 of the 32 settle periods and then tracks, and
+its step doubles up to 16 units of the finer trim (about 12 % of the mean a period) so that it
+still keeps up with the search. calibrate prints the trim at the first period of the search and at
+the end. With the finer unit the logic bench tolerates a comparison offset of 0.24 of the mean
+(0.48 with the old unit), and its sound sweep keeps all 44 cases within 5 % (41 before).
+
+## Six restarts of the step control a tone period
+
+With the comparator resolving within the step control, the strobe grid of forced time points went,
+and the offset transient at tt then spent 5,701 of its 10,056 time points within 30 ns after the
+131 clock edges at which a logic output changed, about 42 points an edge, and none after the 48
+edges without a change (offset bench, 2026-12-21, 95 s of transient CPU on a shared machine). The
+strobe rose and fell once each, and the tone changed once, in every half period. Each strobe now
+stays high for two clocks so that it falls on the tone's edge, and the logic strobes only while
+the trim or the search reads the comparison, not in the first 16 settle periods. The same
+transient then took 8,451 points and 58 s.
+
+## Decisions set by the simulator's relative tolerance
+
+The comparison rests on the subthreshold diode loads of band_b and of the mean copy, where 1 % of
+current moves the node by about 0.35 mV on 0.3 V, the size of ngspice's default relative tolerance
+of 1e-3. The offset bench at tt (2026-12-21, one deck, offset in percent of the mean) gave:
+
+| Numerics | offset_pct | Transient CPU (s) |
+|---|---|---|
+| reltol 1e-3, trtol 1, 2 us steps | 3.2948, one strobe read low at +4.0 % | 58 |
+| reltol 1e-3, trtol 7 | 5.105, votes erratic and the trim wandering | 56 |
+| reltol 3e-4, trtol 1 | 1.645, one period without a vote | 123 |
+| reltol 1e-4, trtol 1 | 1.358 | 142 |
+| reltol 1e-4, trtol 7 | 1.318 | 70 |
+| reference: reltol 1e-4, trtol 1, 0.2 us steps | 1.389 | 305 |
+
+The clocked benches now run at reltol 1e-4 and trtol 7, within one trim unit of the reference at
+tt; make convergence holds them to it. A preamplifier with cross-coupled loads at four fifths of
+its diodes, for about nine times the gain, was tried on the same deck and dropped: the early and
+late strobes read with thresholds 3.7 % of the mean apart, an error that turns with the tone.
