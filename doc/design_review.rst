@@ -376,3 +376,68 @@ at fast_hot and mismatch were not run. The items below were found.
      - ``logic_tb`` (the offset sweep, now with steps at 0.44, 0.46 and 0.48, states 0.48) and
        its ``offset_beyond_trim`` cases.
 
+
+Review of fast transients and the bank
+--------------------------------------
+
+The plan for fast, converged clocked transients and for a bank of two channels sharing one FSM
+was reviewed by reading the specification, the plan, the netlists, the FSM, the benches and the
+design notes, and by recomputing the simulation budget from measured decks. V1 and V3 belong to
+the bank, which is not built yet, and stand in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The bank draws more than 1.5 uW as first planned: from the leaves as built, channel B adds
+       300 to 320 nA at tt after DONE, about 196 nA of it not scaling with the DAC unit, so the
+       bank would draw 1.59 to 1.62 uW.
+     - serious
+     - A table of every block's current at tt after DONE from the settled end of a transient, a
+       named give-back of at least 100 nA, and a project row of 3.0 uW for the bank if three
+       recorded attempts show 1.5 uW out of reach.
+     - Not built: the bank's calibrate and the per-block table (``signoff/pending``, key
+       ``bank``).
+   * - V2
+     - A finer trim unit alone cannot hold 3 % of the mean in every sample: the residual was the
+       trim's last steps plus the mean copy's ripple in quadrature, and the worst fast_hot sample
+       held about 3.9 % of trim residual.
+     - serious
+     - The trim unit is 1/136 of the mean load at mid trim (0.74 %), each binary group one
+       device; the mean copy has a pole of its own, which takes its ripple from about 1.3 % to
+       below 0.06 %; the trim's step is capped at 8 units (about 6 % of the mean).
+     - ``offset`` (rows cmp_offset_slow, cmp_offset_hot and cmp_offset_tt, which also print the
+       ripple) and ``ripple`` (row mean_ripple at every corner).
+   * - V3
+     - The bank's DONE budget fails on the plan's own sequence: 3,587 clocks (109.5 ms) without a
+       repeat and 251 ms with two repeats in each channel.
+     - serious
+     - B's settling overlapped with A's search, B's search started from A's code with 4 bits,
+       and a calibrate window that holds two repeats in each channel.
+     - Not built: the bank's logic bench and calibrate (``signoff/pending``, key ``bank``).
+   * - V4
+     - The NMOS-input StrongARM resolved in 0.94 to 1.54 us in weak inversion, so the benches
+       forced about 70 time points after every strobe and the decisions moved with trtol and
+       device bypass.
+     - serious
+     - A preamplifier enabled by ``cal_en`` with low-threshold PMOS inputs and low-threshold
+       diode loads, whose outputs put a low-threshold StrongARM in strong inversion at
+       slow_cold; the strobe grid is gone.
+     - ``comparator`` (row cmp_resolve at every corner, the resolution time for plus and minus
+       1 % of the mean).
+   * - V5
+     - The CI budget did not add up: calibrate cost 14.4 CPU-s per simulated ms at the best
+       settings measured, and the offset rows 61 transients of about 420 s.
+     - blocking
+     - CLK enters d_cosim as a digital clock, the DAC's and the trim's binary groups are one
+       device each, strobes fall on tone edges and run only while their reads are used, the
+       offset window is 22 tone periods, and the clocked benches run at numerics that
+       ``make convergence`` holds to the reference.
+     - ``.ci/run`` prints the time and CPU of the whole check; ``make convergence``, recorded in
+       the Corner closure.
