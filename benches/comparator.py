@@ -107,15 +107,21 @@ def decisions(time, strobe, cmp, vdd, count, delay=READ_DELAY):
 
 
 def threshold(levels, reads):
-    """Level midway between the highest that read low and the lowest that read high."""
+    """The cut between two neighbouring levels that the fewest reads contradict, taken midway; where
+    several cuts tie, the mean of them. A lone wrong read far from the threshold then moves nothing."""
     if len(levels) != len(reads) or not levels:
         raise ValueError("one read for each level is needed")
-    highs = [level for level, read in zip(levels, reads) if read]
-    lows = [level for level, read in zip(levels, reads) if not read]
-    if not highs or not lows:
-        side = "high" if highs else "low"
+    if all(reads) or not any(reads):
+        side = "high" if reads[0] else "low"
         raise ValueError(f"every read was {side} from {min(levels):+.4f} to {max(levels):+.4f}")
-    return (max(lows) + min(highs)) / 2
+    pairs = sorted(zip(levels, reads))
+    cuts = []
+    for index in range(1, len(pairs)):
+        misread = sum(read for _, read in pairs[:index]) + sum(not read for _, read in pairs[index:])
+        cuts.append((misread, (pairs[index - 1][0] + pairs[index][0]) / 2))
+    fewest = min(misread for misread, _ in cuts)
+    best = [cut for misread, cut in cuts if misread == fewest]
+    return sum(best) / len(best)
 
 
 def resolve_times(time, strobe, cmp, vdd, expected, read=READ_DELAY):

@@ -63,6 +63,15 @@ def test_threshold_between_last_low_and_first_high():
     assert comparator.threshold(levels, [False, False, False, False, True]) == pytest.approx(0.015)
 
 
+def test_threshold_ignores_a_lone_wrong_read():
+    levels = [step / 100 for step in range(-4, 5)]
+    reads = [False, False, False, True, True, True, True, False, True]
+    assert comparator.threshold(levels, reads) == pytest.approx(-0.015)
+    assert comparator.threshold(levels[::-1], reads[::-1]) == pytest.approx(-0.015)
+    reads = [False, True, False, False, False, True, True, True, True]
+    assert comparator.threshold(levels, reads) == pytest.approx(0.005)
+
+
 @pytest.mark.parametrize("levels, reads", [
     ([-0.01, 0.01], [False, False]),
     ([-0.01, 0.01], [True, True]),

@@ -375,3 +375,78 @@ and ending at code 0 when the passes still differ by more than 2 after the last 
 5 cases of a steady sound at the tone, whose passes sit up to 8 codes apart and whose mean had
 set fc within 1.9 %. The decision itself still leaves out the vote of each bit's last period;
 counting it would change the codes of signed-off runs, so it stays as it is.
+
+## StrongARM latch stalled at slow_cold
+
+The first preamplifier cut drove the StrongARM's pair in strong inversion, and the comparator bench
+at slow_cold (2026-12-21) still left outa and outb together near 0.6 V for the whole strobe. The
+latch's standard devices need about 0.6 V plus 0.95 V of threshold, more than the 1.5 V supply, so
+the cross-coupled inverters met in weak inversion and barely regenerated. Low-threshold devices
+now form the pair and the latch, and the same bench decided every strobe.
+
+## Decisions left to the step control
+
+With a strong tail and a sharp clk the StrongARM decided within 1 to 3 ns, about as long as the
+first time steps after the strobe's edge. In the comparator bench at tt and fast_hot
+(2026-12-21) the decisions near the threshold then depended on where the steps fell: the fine
+sweep read 0011 repeatedly where the input rose, and some strobes hung with both outputs at mid
+supply until the strobe fell. The bench also ran at ngspice's own trtol of 7, where the channel's
+decks run at 1 because of the d_cosim device. clk now rises through a weak pull-up over 10 to
+25 ns, the tail is two 1/0.5 devices, and the bench sets trtol to 1; the bench then read a
+monotonic sweep and toggled on every strobe at the three corners.
+
+## Preamplifier headroom at the corners
+
+A standard pmos input pair has a source-gate voltage of about 1.1 V at slow_cold at the
+preamplifier's current, which with the inputs at 0.4 V leaves its tail no headroom at 1.5 V; the
+low-threshold pair has 0.7 V. At fast_hot the inputs fall to 0.26 V and the pair's source to
+0.85 V, so standard diode loads held the outputs high enough to push the pair into triode (0.09 V
+across it against a saturation voltage of 0.16 V) and the decisions came out erratic (comparator
+bench, fast_hot, 2026-12-21). The loads are now low-threshold, whose threshold matches the
+StrongARM pair's, and the bias comes from unit copies of the inputs, so the tail carries about
+0.45 uA at every corner; short copies had doubled it at fast_hot.
+
+## Capacitance on the StrongARM's outputs
+
+128 fF on outa and outb, to slow the latch for the step control, reversed decisions at +28 % of
+the mean at slow_cold (comparator bench, 2026-12-21): the falling output fed its charge into its
+own side's source node, so the other side's cross-coupled device gained the larger gate drive. The
+capacitors sit on the preamplifier's outputs instead, where they take the kickback.
+
+## Grouped trim devices at the process corners
+
+Each binary group of the trim is one device of w = k units and nf = k. An .op of a 32-unit group
+against 32 separate units of 0.42/4, at equal terminal voltages (deck group_*.sp in
+build/runs/group_op, 2026-12-21), gave equal currents within 2e-10 at tt, but the group carried
+28.4 % more at slow_cold and 18.4 % less at fast_hot; a 4-unit group differed by +21.5 % and
+-14.7 %. The kit's corner shift of the threshold grows with 7/w of the whole width, not of a
+finger, so a group takes the shift of a wide device. Units of 4 um still differed by 2.7 % and
+2.1 %. The group devices stay, so at the two extremes the simulated trim is not exactly binary,
+while the silicon's fingers are. An .op of the comparator with both inputs held at the diode
+loads' voltage, stepping the trim over its 64 codes (build/runs/trim_op, 2026-12-21), gave
+steps of 0.712 to 0.737 % of the mid-trim current at tt, but 0.57 to 1.42 % at slow_cold and 0.07
+to 0.91 % at fast_hot, the extremes at the step from code 31 to 32. The trim stays monotonic,
+and its range is -23.4 to +22.7 % at tt, -23.3 to +21.8 % at slow_cold and -23.4 to +23.3 % at
+fast_hot.
+
+## A lone wrong decision far from the threshold
+
+In the comparator bench at fast_hot with 30 mismatch samples (2026-12-21), samples 2 and 21 each
+read one strobe low at +30 % and +20 % of the mean in the coarse sweep, well above their
+thresholds, and the bench then searched its fine sweep about the wrong step and stopped. The
+neighbouring strobes decided correctly in 9 to 12 ns, and the cause of the single wrong decision
+was not traced. The bench now takes the cut between levels that the fewest reads contradict, and
+the rerun gave all 30 samples; the comparator's rare wrong decision stays open.
+
+## Comparator threshold in mismatch
+
+The comparator bench with 30 fixed-seed samples at mid trim (2026-12-21) gave these thresholds,
+in percent of the band mean, against the trim's range from its .op sweep:
+
+| Corner | Threshold | Mean | Sigma | Trim range | Resolve time |
+|---|---|---|---|---|---|
+| slow_cold | -16.45 to +10.35 % | +0.16 % | 5.78 % | -23.3 to +21.8 % | 20.9 to 22.1 ns |
+| fast_hot | -15.85 to +9.95 % | -0.01 % | 5.79 % | -23.4 to +23.3 % | 9.6 to 10.0 ns |
+
+No sample decided wrongly at 1 % either side of its threshold. The worst sample keeps 7 % of the
+trim's range in hand, a little over one sigma.
