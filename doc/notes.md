@@ -434,9 +434,12 @@ fast_hot.
 In the comparator bench at fast_hot with 30 mismatch samples (2026-12-21), samples 2 and 21 each
 read one strobe low at +30 % and +20 % of the mean in the coarse sweep, well above their
 thresholds, and the bench then searched its fine sweep about the wrong step and stopped. The
-neighbouring strobes decided correctly in 9 to 12 ns, and the cause of the single wrong decision
-was not traced. The bench now takes the cut between levels that the fewest reads contradict, and
-the rerun gave all 30 samples; the comparator's rare wrong decision stays open.
+neighbouring strobes decided correctly in 9 to 12 ns. Rerunning the deck of sample 2 with the
+StrongARM's nodes saved showed ngspice stepping 3.2 and then 6.4 ns across the 2 ns edge of that
+strobe, where it takes 0.01 to 0.6 ns on the others, so the start of the evaluation was
+integrated in one step and the latch fell the wrong way. The bench now takes the cut between
+levels that the fewest reads contradict, and the rerun gave all 30 samples. The skipped edge is a
+matter of ngspice's breakpoints and stays open; it can strike any strobe of the channel's decks.
 
 ## Comparator threshold in mismatch
 
