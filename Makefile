@@ -49,7 +49,7 @@ test: venv
 
 # the whole channel at the typical corner, every bench once
 channel: venv cosim layout
-	signoff sim $(CONFIG) calibrate ac reach dr envelope loops silence offset --corner tt --samples 0
+	signoff sim $(CONFIG) calibrate ac reach dr envelope loops silence offset comparator ripple --corner tt --samples 0
 
 signoff: cosim
 	signoff run $(CONFIG)

@@ -6,10 +6,11 @@ STEP = "2u"
 
 # ci settings; make convergence holds the figures they give to those of the reference. The
 # comparison rests on subthreshold diode voltages, where 1 % of current is about 0.35 mV on 0.3 V,
-# so ngspice's default reltol of 1e-3 decides it by its own error; trtol can then stay at 7.
+# so ngspice's default reltol of 1e-3 decides it by its own error. At trtol 7 a latched decision
+# flipped while the strobe was high at fast_hot.
 CI_RELTOL = 1e-4
 CI_MAX_STEP = "2u"
-CI_TRTOL = 7
+CI_TRTOL = 1
 
 # reference
 REFERENCE_RELTOL = 1e-4

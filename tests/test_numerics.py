@@ -10,7 +10,7 @@ import numerics  # noqa: E402
 def test_ci_settings_by_default(monkeypatch):
     monkeypatch.delenv("ABC_NUMERICS", raising=False)
     assert numerics.options() == [".option klu", ".option reltol=0.0001"]
-    assert numerics.tran(0.05, uic=True) == ["set xtrtol=7", "tran 2u 0.05 0 2u uic"]
+    assert numerics.tran(0.05, uic=True) == ["set xtrtol=1", "tran 2u 0.05 0 2u uic"]
 
 
 def test_reference_tightens_reltol_and_step(monkeypatch):

@@ -505,8 +505,11 @@ of 1e-3. The offset bench at tt (2026-12-21, one deck, offset in percent of the 
 | reltol 1e-4, trtol 7 | 1.318 | 70 |
 | reference: reltol 1e-4, trtol 1, 0.2 us steps | 1.389 | 305 |
 
-The clocked benches now run at reltol 1e-4 and trtol 7, within one trim unit of the reference at
-tt; make convergence holds them to it. A preamplifier with cross-coupled loads at four fifths of
+At reltol 1e-4 and trtol 7 the offset bench then read fast_hot sample 2 at 6.47 %, because one
+latched decision flipped while the strobe was high, between 1 us and 61 us after its edge; the same
+deck at trtol 1 gave 1.64 % with every period voting (183.8 s against 138.5 s). The clocked
+benches therefore run at reltol 1e-4 and trtol 1, within one trim unit of the reference at tt;
+make convergence holds them to it. A preamplifier with cross-coupled loads at four fifths of
 its diodes, for about nine times the gain, was tried on the same deck and dropped: the early and
 late strobes read with thresholds 3.7 % of the mean apart, an error that turns with the tone.
 
