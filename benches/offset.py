@@ -44,7 +44,7 @@ BAND_B_CURRENT = "@m.xchan.xcomparator.xlb.msky130_fd_pr__nfet_01v8[id]"
 
 PROBE_CODE = 32
 SETTLE_PERIODS = 2
-CENTRE_PERIODS = 6
+CENTRE_PERIODS = 10
 SWEEP_PERIODS = 16
 PROBE_DEVIATION = 0.1
 SWEEP_MIN = 0.04
@@ -202,7 +202,8 @@ def main():
     amplitude = PROBE_DEVIATION * band / gain
 
     deck, window = transient_deck(code, half, vdd, amplitude)
-    channel.run("offset_tran.sp", head + deck, minutes=15)
+    # room for the reference numerics of make convergence within the bench's 30 minutes
+    channel.run("offset_tran.sp", head + deck, minutes=25)
     data = measure.read_wrdata(channel.folder() / "offset_tran.txt")
     band_current = np.abs(data[BAND_B_CURRENT.lower()])
     samples = strobe_samples(data["time"], band_current, data["v(strobe)"], data["v(cmp)"], data["v(tone)"], vdd,

@@ -106,10 +106,10 @@ the channel once at the typical corner, without mismatch, and prints its figures
 
     make channel
 
-The second builds everything from source (the logic's d_cosim library and the layout of the
-core), runs the tests of the measurement code and the behavioural calibration case, runs `signoff
-run` on every configuration in `signoff/` and prints `signoff/pending`; `.ci/run` calls it after it
-has installed the Python packages:
+The second builds everything from source (the project's Python environment, the logic's d_cosim
+libraries and the layout of the core), runs the tests of the measurement code and the behavioural
+calibration case, runs `signoff run` on every configuration in `signoff/` and prints
+`signoff/pending`. `.ci/run` calls it and prints its wall and CPU time:
 
     make check
 
@@ -117,7 +117,8 @@ Three more targets run longer cases outside CI: `make crossings` runs the shorte
 block once at every crossing of the supply, temperature, process and MIM ranges, `make
 calibrate-mismatch` runs calibrate with 30 fixed-seed samples at slow_cold and at fast_hot
 (`SAMPLES=N` runs the first N), and `make sound-case` runs calibrate at tt with a steady tone at fc
-20 dB below the calibration tone. `make flow` runs the logic alone through the kit's OpenROAD flow,
+20 dB below the calibration tone. `make convergence` runs calibrate and offset at the CI numerics
+and at a reference (reltol 1e-4, 0.2 us steps, trtol 1) on the same chips and compares them. `make flow` runs the logic alone through the kit's OpenROAD flow,
 and `make sound-case-analytic` the logic against an analytic channel with a steady sound 43 Hz off
 the tone.
 

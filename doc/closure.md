@@ -37,6 +37,11 @@ row stability_high_supply_cold of `signoff/crossing.toml`, which CI runs.
 
 ## Calibration in mismatch
 
+The records below were made with the comparator, trim and logic of e50eaaf, before the
+preamplifier, the finer trim and the new strobe timing. `make calibrate-mismatch` has not been run
+on the present circuit; at about 1,000 s of CPU a sample at the CI numerics its 60 samples need
+about 17 CPU-hours, and they stand in `signoff/pending`.
+
 `make calibrate-mismatch` runs calibrate with the 30 fixed-seed samples of the row fc_cal_mismatch
 at slow_cold and fast_hot. The whole circuit starts from a VDD ramp with its logic in d_cosim, the
 filter core is its extracted layout and the other blocks are schematics, and the .ac of the

@@ -31,7 +31,7 @@ itself and reports the 6-bit code it found with a done flag. Supply is 1.5 to 1.
 | abc_dac | 6-bit binary-weighted current DAC on a base of 32 units, plus a half unit |
 | abc_filter | pre-biased log-domain low-pass in subthreshold NMOS, two 30 pF MIM state capacitors, and its output expander with two band copies |
 | abc_envelope | mean tracker, full-wave rectifier with a balance loop, peak detector and IENV output mirror |
-| abc_comparator | StrongARM comparator with diode-connected loads, its reference a mirrored copy of the band mean with a 6-bit trim |
+| abc_comparator | diode-connected loads for the band and for a mirrored copy of its mean with a 6-bit trim, a preamplifier enabled by cal_en and a StrongARM with a NOR latch |
 | abc_calibration | calibration state machine, synthesised on sky130_fd_sc_hd, clock gated after DONE |
 
 Q is set by a 4:1 ratio of unit devices that carry the time-constant and damping currents, both
@@ -62,10 +62,13 @@ clocks after the tone's rising edge. The comparator is strobed there and half a 
 and the logic runs a successive approximation on the DAC from the MSB.
 
 After RST_N is released, a two-flop synchroniser lets the logic leave reset on the second
-rising CLK edge. The logic raises cal_en and hold and lets the filter, the mean copy and the
-reference trim settle for 32 tone periods. The comparator is strobed two clocks after each rising
-tone edge (phase 2) and two clocks after each falling one (phase 6), and the trim moves the
-reference whenever both reads of a period agree. The search then decides the six bits from the
+rising CLK edge. The logic raises cal_en and hold and lets the filter and the mean copy settle for
+32 tone periods. The reference trim holds at mid for the first 16 of them and then tracks. The
+comparator is strobed two clocks after each rising tone edge (phase 2) and two clocks after each
+falling one (phase 6), for two clocks each, and only while the trim or the search reads it. The
+trim moves the reference whenever both reads of a period agree, by one unit (1/136 of the mean
+load, about 0.74 % of the mean) at first and by twice the last step while it keeps moving the
+same way, up to 8 units. The search then decides the six bits from the
 MSB. Each bit takes 16 tone periods, 8 for pass a and 8 for pass b, whose tone and decision sense
 are inverted, and the order of the two slots turns with every bit (a b, b a, a b) so that a steady
 sound near the tone cancels between them. A period votes only when its two reads disagree, and
@@ -80,7 +83,7 @@ range). A trim that settled at a rail is not a failure.
 | Phase | Length | cal_en | hold | Tone and strobes |
 |---|---|---|---|---|
 | Reset release | 3 clocks | low | low | off |
-| Settle | 32 tone periods (7.81 ms) | high | high | running, trim only |
+| Settle | 32 tone periods (7.81 ms) | high | high | running; strobes and trim in the last 16 |
 | Search | 6 bits of 16 tone periods (23.44 ms), plus 23.44 ms for each repeat | high | high | running, pass b inverted |
 | Hold | 32 tone periods (7.81 ms) | low | high | off |
 | Done | until reset | low | low | off, clock gated |
