@@ -413,7 +413,8 @@ the bank, which is not built yet, and stand in ``signoff/pending`` until it is.
        device; the mean copy has a pole of its own, which takes its ripple from about 1.3 % to
        below 0.06 %; the trim's step is capped at 8 units (about 6 % of the mean).
      - ``offset`` (rows cmp_offset_slow, cmp_offset_hot and cmp_offset_tt, which also print the
-       ripple) and ``ripple`` (row mean_ripple at every corner).
+       ripple) and ``ripple`` (row mean_ripple at every corner). The ripple row is met; the offset
+       rows still miss in some samples and stand in ``signoff/pending``.
    * - V3
      - The bank's DONE budget fails on the plan's own sequence: 3,587 clocks (109.5 ms) without a
        repeat and 251 ms with two repeats in each channel.
@@ -437,7 +438,8 @@ the bank, which is not built yet, and stand in ``signoff/pending`` until it is.
      - blocking
      - CLK enters d_cosim as a digital clock, the DAC's and the trim's binary groups are one
        device each, strobes fall on tone edges and run only while their reads are used, the
-       offset window is 22 tone periods, and the clocked benches run at numerics that
-       ``make convergence`` holds to the reference.
-     - ``.ci/run`` prints the time and CPU of the whole check; ``make convergence``, recorded in
-       the Corner closure.
+       offset window is 28 tone periods, and the clocked benches run at numerics that
+       ``make convergence`` holds to the reference (reltol 1e-4, which doubles their cost).
+     - ``.ci/run`` prints the time and CPU of the whole check; ``make convergence``. The budget is
+       not met yet and stands in ``signoff/pending`` (key ``ci_time``), and so does the
+       convergence run (key ``convergence``).

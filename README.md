@@ -25,8 +25,9 @@ Low Power Wide Dynamic Range Log-Domain Filter Design"), synthesised from its st
 in subthreshold NMOS with two matched 30 pF MIM state capacitors. The calibration logic is
 phase-quadrature tuning: a square tone at CLK/8 enters MIC, and a successive approximation on the
 DAC places the zero crossing of the band current two clocks after the tone's rising edge. The
-comparator strobes twice per tone period, and the logic trims the reference diode of the comparison
-until the two reads of a period disagree, so the comparison's own offset drops out of the search.
+comparator, a preamplifier ahead of a StrongARM, is strobed twice per tone period, and the logic
+trims the reference diode of the comparison until the two reads of a period disagree, so the
+comparison's own offset drops out of the search.
 
 The core of the filter (abc_filter_core, 500.8 x 200.6 um) is drawn by a Magic script from the kit's
 device generators, with its exponential devices in common-centroid rows with dummies and its eight
@@ -35,69 +36,75 @@ simulates its extracted netlist; the other blocks are schematics.
 
 ## Results
 
-Figures of the `signoff run signoff/channel.toml` of commit 73d7a81 in `.ci/run` on a clean clone
-with an empty HOME (2026-12-21, exit 0), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low
-MIM) and fast_hot (ff, 1.95 V, 70 C, high MIM). Every transistor figure comes from the extracted
-layout of the filter core with the other blocks as schematics. The worst corner is named, and
-mismatch rows use 30 fixed-seed samples. The model row compares the real-number model with the
-transistors at the same corner, and the logic rows come from Icarus and the OpenROAD flow. The
-verdict was SIGNOFF OPEN: every row of the specification is met, and what stays open is listed in
+Figures of the `signoff run` of commit b8720e2 in `.ci/run` on a clean clone with an empty HOME
+(2026-12-21, exit 0), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and
+fast_hot (ff, 1.95 V, 70 C, high MIM). Every transistor figure comes from the extracted layout of
+the filter core with the other blocks as schematics. The worst corner is named, and mismatch rows
+use 30 fixed-seed samples. The model row compares the real-number model with the transistors at
+the same corner, and the logic rows come from Icarus and the OpenROAD flow. The verdict was
+SIGNOFF OPEN: every locked row of the specification is met, and what stays open is listed in
 `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Calibrated fc error, typical corner | -5 to 5 % | -0.05 % | tt | met |
-| Calibrated fc error, every corner | -5 to 5 % | -0.72 % | slow_cold | met |
+| Calibrated fc error, typical corner | -5 to 5 % | 0.61 % | tt | met |
+| Calibrated fc error, every corner | -5 to 5 % | 1.59 % | fast_hot | met |
 | Q at the code nearest 4.096 kHz | 3.2 to 4.8 | 3.87 | fast_hot | met, extracted |
-| Dynamic range at 3 % THD | at least 45 dB | 46.13 dB | slow_cold | met, extracted, 1.13 dB of margin |
-| Q sigma over mean, mismatch | at most 8 % | 3.15 % | slow_cold | met |
-| fc at code 2, mismatch | at most 4096 Hz | 3040 Hz | slow_cold | met |
-| fc at code 61, mismatch | at least 4096 Hz | 6215 Hz | slow_cold | met |
+| Dynamic range at 3 % THD | at least 45 dB | 46.12 dB | slow_cold | met, extracted, 1.12 dB of margin |
+| Q sigma over mean, mismatch | at most 8 % | 4.01 % | slow_cold | met |
+| fc at code 2, mismatch | at most 4096 Hz | 3222 Hz | slow_cold | met |
+| fc at code 61, mismatch | at least 4096 Hz | 5699 Hz | slow_cold | met |
 | Envelope t90 after a 20 dB tone step | at most 3 ms | 1.66 ms | fast_hot | met |
 | Supply power after calibration, with the logic's 4 nW | at most 1.5 uW | 1.05 uW | tt | met |
 | Smallest loop phase margin | at least 45 deg | 61.0 deg | slow_cold | met |
-| Model gain error at five tones | at most 1 dB | 0.157 dB | slow_cold | met, model against extracted |
+| Model gain error at five tones | at most 1 dB | 0.158 dB | slow_cold | met, model against extracted |
 | Logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | Icarus | met |
 | Logic flow: routing violations | 0 | 0 | OpenROAD | met |
-| Logic flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.119 ns (hold, fast) | OpenROAD | met |
-| fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4997 Hz | fast_hot | met |
-| Comparison offset, typical (project row) | at most 3 % | 1.62 % | tt | met |
-| Comparison offset, mismatch (project rows) | at most 3 % | 4.00 %, 5.63 % | slow_cold, fast_hot | missed in 2 and 4 of 30 samples (listed) |
-| IENV in silence, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.022, 0.098 nA | slow_cold, fast_hot | met |
-| Peak IENV over 10 ms after hold falls, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.026, 0.105 nA | slow_cold, fast_hot | met |
+| Logic flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.112 ns (hold, fast) | OpenROAD | met |
+| fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4593 Hz | fast_hot | met |
+| Comparator resolution for 1 % of the band mean (project row) | at most 200 ns | 21.5 ns | slow_cold | met |
+| Mean copy's ripple in quadrature (project row) | at most 0.5 % | 0.046 % | fast_hot | met |
+| Comparison offset, typical (project row) | at most 3 % | 1.18 % | tt | met |
+| Comparison offset, mismatch (project rows) | at most 3 % | 5.86 %, 4.94 % | slow_cold, fast_hot | missed in 2 and 6 of 30 samples (listed) |
+| IENV in silence, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.023, 0.106 nA | slow_cold, fast_hot | met |
+| Peak IENV over 10 ms after hold falls, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.027, 0.113 nA | slow_cold, fast_hot | met |
 | Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1389, 0.0783, 0.1743 nA | 0.034, 0.016, 0.082 nA | tt, slow_cold, fast_hot | met |
 | Output expander gm UT / ID (project row) | at least 0.70 | 0.598 | slow_cold | missed (listed) |
-| Logic power after DONE (project row) | at most 4 nW | 3.04 nW | tt Liberty | met |
-| Smallest loop phase margin at ss, 1.95 V, 0 C (`signoff/crossing.toml`) | at least 45 deg | 56.0 deg | crossing | met |
-| Dynamic range, stretch | at least 55 dB | 46.13 dB | slow_cold | missed (stretch) |
+| Logic power after DONE (project row) | at most 4 nW | 2.90 nW | tt Liberty | met |
+| Smallest loop phase margin at ss, 1.95 V, 0 C (`signoff/crossing.toml`) | at least 45 deg | 56.6 deg | crossing | met |
+| Dynamic range, stretch | at least 55 dB | 46.12 dB | slow_cold | missed (stretch) |
 | Supply power, stretch | at most 0.8 uW | 1.05 uW | tt | missed (stretch) |
 
-The limits of the IENV rows are half of the weak tone's IENV of the envelope bench at that corner
-(the tone 30 dB below its 3 % THD amplitude), as `signoff/channel.toml` states. The calibration set
-code 24 at tt, 19 plus the half unit at slow_cold and 34 plus the half unit at fast_hot, and raised
-DONE 39.63 ms after the supply ramp began (reset released at 0.5 ms). The dynamic range takes its
-noise from .noise, because ngspice has no periodic noise analysis and its devices are silent in
-transient; after calibration nothing in the channel is clocked. At the trough of the 3 % THD tone
-the MIC pole lies at 20.1 fc or more (slow_cold). The logic bench tolerates a comparison offset of
-0.48 of the band mean, keeps 41 of 44 cases of a steady sound swept from 0 to 1 kHz off the tone
-within 5 %, each miss listed in its output, and ends all 12 of its runs with a comparison that
-reads noise at code 0. Every transistor figure of this run equals, to its last printed digit, that
-of the sign-off run of efef865, whose logic had the earlier failure rule; only the flow's figures
-moved.
+The calibration set code 24 plus the half unit at tt, 20 at slow_cold and 36 plus the half unit at
+fast_hot, without a repeat, and raised DONE 39.63 ms after the supply ramp began (reset released
+at 0.5 ms). The trim held mid scale until its start and stood at 32 when the search began at every
+corner. Against the earlier comparator every calibrated fc moved up, by 0.7 % at tt, 1.5 % at
+slow_cold and 2.1 % at fast_hot, still within the limit. The dynamic range takes its noise from
+.noise, because ngspice has no periodic noise analysis and its devices are silent in transient;
+after calibration nothing in the channel is clocked. The logic bench tolerates a comparison offset
+of 0.24 of the band mean with the trim unit of 1/136 of the mean load, keeps all 44 cases of a
+steady sound swept from 0 to 1 kHz off the tone within 5 %, and ends all 12 of its runs with a
+comparison that reads noise at code 0.
+
+The comparison's offset misses 3 % in some mismatch samples. In those samples the two reads of
+several periods in the middle of the offset bench's sweep agree while the trim moves 9 to 13
+units, and the cause has not been found; the rows stand in `signoff/pending` with the analysis in
+the design notes.
 
 The drawn core passes its own `signoff run signoff/abc_filter_core.toml` with SIGNOFF PASS: no DRC
 error in KLayout or Magic, LVS matched by netgen, and Q of the core alone between 3.56 and 4.20 over
 30 samples at each corner. `signoff/crossing.toml` keeps the one crossing of the specification's
 ranges that once missed a row, and ended SIGNOFF PASS. The corner closure (`make crossings`,
-`make calibrate-mismatch`, `make sound-case`) is recorded in the Corner closure, and the
-analogbandchannel datasheet holds the curves and the electrical characteristics; both are under
-`doc/`.
+`make calibrate-mismatch`, `make sound-case`, `make convergence`) is recorded in the Corner
+closure, and the analogbandchannel datasheet holds the curves and the electrical characteristics;
+both are under `doc/`.
 
-CI took 93 minutes on 8 cores (81 minutes for efef865), against an aim of 30 minutes. The two
-offset rows run 61 transients of about 7 minutes of CPU each, and calibrate takes about 35 minutes
-of CPU per corner on its one thread.
-Three attempts to cut their time points moved the figures (design notes), so the overrun stands in
-`signoff/pending`.
+CI took 46 minutes on 8 cores and 20,233 s of CPU (user and system, printed by `.ci/run`),
+against an aim of 30 minutes and 12,000 s. calibrate took 812 to 910 s of transient CPU a corner
+against its budget of 600 s, and each offset sample 136 to 219 s against 60 s. The clocked benches
+run at reltol 1e-4, which converged decisions of the subthreshold comparison need and which doubled
+their cost after the digital clock, the device groups and the strobe timing had cut it (design
+notes). The overrun stands in `signoff/pending`.
 
 ## Use
 

@@ -39,8 +39,8 @@ row stability_high_supply_cold of `signoff/crossing.toml`, which CI runs.
 
 The records below were made with the comparator, trim and logic of e50eaaf, before the
 preamplifier, the finer trim and the new strobe timing. `make calibrate-mismatch` has not been run
-on the present circuit; at about 1,000 s of CPU a sample at the CI numerics its 60 samples need
-about 17 CPU-hours, and they stand in `signoff/pending`.
+on the present circuit; at 812 to 910 s of transient CPU a sample at the CI numerics (sign-off run
+of b8720e2) its 60 samples need about 15 CPU-hours, and they stand in `signoff/pending`.
 
 `make calibrate-mismatch` runs calibrate with the 30 fixed-seed samples of the row fc_cal_mismatch
 at slow_cold and fast_hot. The whole circuit starts from a VDD ramp with its logic in d_cosim, the
@@ -125,3 +125,15 @@ most. On 2026-12-21, with the search that shares each bit between the passes, it
 (code 24, no half unit, no repeat, DONE at 39.566 ms), the same setting as without the tone. Its
 IENV after DONE (1.055 nA) is the steady tone itself, which plays on, so the IENV rows do not
 apply to this run.
+
+## Convergence
+
+`make convergence` runs calibrate and offset at the CI numerics and at the reference (reltol 1e-4,
+0.2 us steps, trtol 1) on the same chips, at tt and on mismatch samples 1 and 2 at slow_cold, and
+compares them with `benches/convergence.py`: the setting within half a code, fc within 0.3 % and
+offset_pct within one trim unit. It has not been run to the end. The runs that were made, on
+copies of the offset deck of that bench (design notes, Decisions set by the simulator's relative
+tolerance), gave at tt 1.389 % at the reference against 1.358 % at reltol 1e-4 and trtol 1, and
+for fast_hot sample 2 1.64 % at trtol 1 against 6.47 % at trtol 7. The reference calibrate at tt
+and the slow_cold samples were stopped unfinished so that CI had the machine, and they stand in
+`signoff/pending`.

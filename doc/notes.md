@@ -510,8 +510,9 @@ latched decision flipped while the strobe was high, between 1 us and 61 us after
 deck at trtol 1 gave 1.64 % with every period voting (183.8 s against 138.5 s). The clocked
 benches therefore run at reltol 1e-4 and trtol 1, within one trim unit of the reference at tt;
 make convergence holds them to it. A preamplifier with cross-coupled loads at four fifths of
-its diodes, for about nine times the gain, was tried on the same deck and dropped: the early and
-late strobes read with thresholds 3.7 % of the mean apart, an error that turns with the tone.
+its diodes, for about nine times the gain, was tried on the same deck at reltol 1e-3 and dropped:
+the early and late strobes read with thresholds 3.7 % of the mean apart, an error that turns with
+the tone. It was not tried at the tighter tolerance.
 
 ## StrongARM latch stalled at slow_cold
 
@@ -590,3 +591,40 @@ in percent of the band mean, against the trim's range from its .op sweep:
 
 No sample decided wrongly at 1 % either side of its threshold. The worst sample keeps 7 % of the
 trim's range in hand, a little over one sigma.
+
+## Comparison offset above 3 % with the preamplifier
+
+In the sign-off run of b2f7840 (offset bench, 30 samples at each extreme, reltol 1e-4 and trtol 1)
+the comparison's offset, with the preamplifier, the trim unit of 1/136 of the mean load and the
+mean copy's ripple below 0.06 %, missed 3 % in 5 samples at slow_cold (worst 6.56 %) and 8 at
+fast_hot (worst 4.94 %). In each miss, several periods in the middle of the sweep did not vote,
+because their two reads agreed, and the trim moved 9 to 13 units while they did (slow_cold samples
+5, 11, 12 and 28 went from 16, 24, 24 and 16 to 7, 11, 14 and 9). Some of these samples were still
+centring when the sweep began, so the centring window was raised from 6 to 10 periods, and slow_cold
+sample 5 then gave the same 5.86 % with its trim settled at 16 before the sweep. The cause of the
+trim's walk in the sweep is not found. The trim's steps near a group boundary (0.57 to 1.42 % of the
+mean at slow_cold, from the groups' corner shift) and a lone decision lost to the step control are
+candidates that these runs do not separate. In the sign-off run of b8720e2, with 10 periods of
+centring, 2 samples missed at slow_cold (worst 5.86 %) and 6 at fast_hot (worst 4.94 %); the rows
+stand in the pending list.
+
+## Calibrated fc higher with the preamplifier
+
+calibrate in the sign-off run of b2f7840 set fc 0.61 % high at tt, 0.81 % at slow_cold and 1.59 %
+at fast_hot, where the earlier comparator gave -0.05 %, -0.72 % and -0.53 %. Each setting moved by
+about one code up. The band crosses its mean at the strobe with a slope of about 0.6 % of the mean
+per microsecond, so any delay between the band current and the decision becomes an error that
+turns with the tone and does not cancel between the passes. An estimate from the gate areas of the
+band_b load and the preamplifier's inputs gives about 3.5 pF on a node of about 0.7 uS, a lag of
+several microseconds; it was not simulated, and the shift has not been traced further. Every corner stays well within the 5 % limit.
+
+## Cost of the clocked benches at the converged numerics
+
+The sign-off run of b2f7840 took 56 minutes on 8 cores and 21,406 s of CPU (user and system) with
+other runs sharing the machine. calibrate took 923 to 1,001 s of transient CPU a corner against its
+budget of 600 s, and each offset sample 144 to 200 s against 60 s. At reltol 1e-3 and trtol 1 the
+same calibrate at tt had taken 490 s and an offset transient 58 s, after the digital clock, the
+device groups and the strobe timing (entries above), so the tighter tolerance that converged
+decisions need roughly doubled the cost. The sign-off run of b8720e2, with the machine to itself,
+took 46 minutes and 20,233 s of CPU; calibrate took 812 to 910 s a corner and each offset sample
+136 to 219 s.
