@@ -473,10 +473,12 @@ and the rest is the new set of chips.
 In six calibrations outside the project's runs the reference trim sat on its rail for 1 to
 2.4 ms of the settle phase, and under a slower supply ramp it was still 12 to 16 units from its
 final value when bit 5 was decided, because it tracked the mean copy while the copy was still
-settling. The trim now holds at mid for the first 16 of the 32 settle periods and then tracks, and
-its step doubles up to 16 units of the finer trim (about 12 % of the mean a period) so that it
-still keeps up with the search. calibrate prints the trim at the first period of the search and at
-the end. With the finer unit the logic bench tolerates a comparison offset of 0.24 of the mean
+settling. The trim now holds at mid for the first 16 of the 32 settle periods and then tracks.
+Its step first doubled up to 16 units of the finer trim (about 12 % of the mean a period); in the
+offset bench at fast_hot (2026-12-21) a step of 16 from 47 ran the trim to its rail at 63, from
+which it took several periods to return, so the step is capped at 8 units (about 6 % of the mean),
+as with the old unit. calibrate prints the trim at the first period of the search and at the end
+(32 at every corner in the sign-off run of b8720e2). With the finer unit the logic bench tolerates a comparison offset of 0.24 of the mean
 (0.48 with the old unit), and its sound sweep keeps all 44 cases within 5 % (41 before).
 
 ## Six restarts of the step control a tone period
