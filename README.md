@@ -99,12 +99,15 @@ ranges that once missed a row, and ended SIGNOFF PASS. The corner closure (`make
 closure, and the analogbandchannel datasheet holds the curves and the electrical characteristics;
 both are under `doc/`.
 
-CI took 46 minutes on 8 cores and 20,233 s of CPU (user and system, printed by `.ci/run`),
-against an aim of 30 minutes and 12,000 s. calibrate took 812 to 910 s of transient CPU a corner
-against its budget of 600 s, and each offset sample 136 to 219 s against 60 s. The clocked benches
-run at reltol 1e-4, which converged decisions of the subthreshold comparison need and which doubled
-their cost after the digital clock, the device groups and the strobe timing had cut it (design
-notes). The overrun stands in `signoff/pending`.
+A second `.ci/run` on a clean clone of 39e3a3d, which changes only documents after b8720e2, gave
+every figure above to its last digit and took 28 minutes on 8 cores and 12,041 s of CPU (user and
+system, printed by `.ci/run`), against an aim of 30 minutes and 12,000 s; the run of b8720e2 had
+taken 46 minutes and 20,233 s for the same work, so the machine's speed varies by about a factor
+of two between runs. In the run of 39e3a3d calibrate took 453 to 472 s of transient CPU a corner,
+within its budget of 600 s, and each offset sample 94 to 110 s against 60 s. The clocked benches
+run at reltol 1e-4, which converged decisions of the subthreshold comparison need and which
+doubled their cost after the digital clock, the device groups and the strobe timing had cut it
+(design notes). The overrun of the CPU and of the offset samples stands in `signoff/pending`.
 
 ## Use
 

@@ -629,4 +629,6 @@ same calibrate at tt had taken 490 s and an offset transient 58 s, after the dig
 device groups and the strobe timing (entries above), so the tighter tolerance that converged
 decisions need roughly doubled the cost. The sign-off run of b8720e2, with the machine to itself,
 took 46 minutes and 20,233 s of CPU; calibrate took 812 to 910 s a corner and each offset sample
-136 to 219 s.
+136 to 219 s. The same work on a clean clone of 39e3a3d gave the same figures in 28 minutes and
+12,041 s, with calibrate at 453 to 472 s a corner and offset samples at 94 to 110 s, so the
+machine's speed varies by about a factor of two between runs.
