@@ -10,6 +10,8 @@ MISMATCH_CORNERS := slow_cold fast_hot
 CROSSING_CORNERS := fast_hot_low_supply slow_cold_high_supply slow_hot_high_mim fast_cold_low_mim
 CROSSING_BENCHES := reach loops silence offset
 SAMPLES := 30
+# cores for each of the closure's runs, which run side by side
+CLOSURE_JOBS := 4
 
 # the benches and tests run on the project's own python, which every target below finds first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -67,12 +69,15 @@ sound-case-analytic:
 	iverilog -g2012 -o build/sound_case.vvp tests/cases/sound_during_calibration/tb_channel.sv rtl/abc_calibration.sv rtl/abc_reset_sync.sv rtl/abc_clock_gate.sv
 	vvp -n build/sound_case.vvp +target=23.3 +sound=0.25 +df_start=43 +df_count=1 +phases=8
 
-# corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about 25 minutes of cpu
+# corner closure, outside CI: calibrate with 30 fixed-seed samples at each extreme, about 8 minutes of cpu
 # a sample; SAMPLES=N runs the first N
 calibrate-mismatch: cosim layout
 	mkdir -p build/closure
 	for corner in $(MISMATCH_CORNERS); do \
-	  signoff sim $(CLOSURE) calibrate --corner $$corner --samples $(SAMPLES) --out build/closure/calibrate_$$corner | tee build/closure/calibrate_$$corner.log; \
+	  signoff sim $(CLOSURE) calibrate --corner $$corner --samples $(SAMPLES) -j $(CLOSURE_JOBS) --out build/closure/calibrate_$$corner > build/closure/calibrate_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	for corner in $(MISMATCH_CORNERS); do \
+	  cat build/closure/calibrate_$$corner.log; \
 	  python3 benches/summarise.py build/closure/calibrate_$$corner/spec/calibrate $$corner --limit 5 | tee build/closure/calibrate_$$corner.md; \
 	done
 
@@ -89,9 +94,10 @@ crossings: cosim layout
 convergence: venv cosim layout
 	mkdir -p build/closure
 	for numerics in ci reference; do \
-	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner tt --samples 0 -j 2 --out build/closure/convergence_tt_$$numerics; \
-	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner slow_cold --samples 2 -j 2 --out build/closure/convergence_slow_cold_$$numerics; \
-	done
+	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner tt --samples 0 -j 2 --out build/closure/convergence_tt_$$numerics > build/closure/convergence_tt_$$numerics.log 2>&1 & pids="$$pids $$!"; \
+	  ABC_NUMERICS=$$numerics signoff sim $(CLOSURE) calibrate offset --corner slow_cold --samples 2 -j 2 --out build/closure/convergence_slow_cold_$$numerics > build/closure/convergence_slow_cold_$$numerics.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	cat build/closure/convergence_*.log
 	for corner in tt slow_cold; do \
 	  python3 benches/convergence.py build/closure/convergence_$${corner}_ci build/closure/convergence_$${corner}_reference | tee build/closure/convergence_$$corner.md; \
 	done

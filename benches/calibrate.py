@@ -11,7 +11,7 @@ import measure
 import numerics
 import timing
 
-OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
+OUTPUTS = channel.LOGIC_OUTPUTS
 TRACE = "code5 code4 code3 code2 code1 code0 half cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 AFTER_DONE_MS = 10.0
 POWER_WINDOW_MS = 1.0
@@ -38,27 +38,12 @@ def sound():
 
 def cells():
     """Every standard cell around the channel, in the one order that both decks use."""
-    lines = [
-        "xrst_drv rst_src 0 0 vmcu vmcu rst_pin sky130_fd_sc_hd__buf_2",
-        "xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1",
-    ]
-    lines += [f"x{name}_buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in OUTPUTS.split()]
-    return lines
+    return channel.logic_cells(OUTPUTS.split())
 
 
 def logic():
     """The fsm in d_cosim: inputs through bridges, outputs to the macro's own buffers."""
-    release = timing.CALIBRATE_RELEASE
-    return timing.clock() + [
-        "vmcu vmcu 0 {vdd}",
-        f"vrst_src rst_src 0 pwl(0 0 {release:.9g} 0 {release + 1e-6:.9g} {{vdd}})",
-        "ain [rst_pin cmp_out] [rst_n cmp_d] to_logic",
-        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n",
-        f"acal [clk rst_n cmp_d] [{OUTPUTS.replace(' ', '_d ')}_d] abc_cal",
-        '.model abc_cal d_cosim simulation="./abc_calibration_cosim.so"',
-        f"aout [{OUTPUTS.replace(' ', '_d ')}_d] [{OUTPUTS.replace(' ', '_in ')}_in] to_analog",
-        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n",
-    ]
+    return timing.clock() + channel.logic_cosim(timing.CALIBRATE_RELEASE, 1e-6, OUTPUTS.split())
 
 
 def setting(levels):

@@ -67,6 +67,36 @@ def link_logic(library=LOGIC_LIBRARY):
     link.symlink_to(library)
 
 
+LOGIC_OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
+
+
+def logic_cosim(release, rise, driven):
+    """The fsm in d_cosim: RST_N released at release (s) with a ramp of rise (s) through the MCU's
+    buffer, RST_N and cmp's load into it through bridges, and the outputs named in driven out of it
+    to the macro's own output buffers; the clock is timing.clock()'s."""
+    digital = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS.split())
+    return [
+        "vmcu vmcu 0 {vdd}",
+        f"vrst_src rst_src 0 pwl(0 0 {release:.9g} 0 {release + rise:.9g} {{vdd}})",
+        "ain [rst_pin cmp_out] [rst_n cmp_d] to_logic",
+        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n",
+        f"acal [clk rst_n cmp_d] [{digital}] abc_cal",
+        '.model abc_cal d_cosim simulation="./abc_calibration_cosim.so"',
+        f"aout [{' '.join(name + '_d' for name in driven)}] [{' '.join(name + '_in' for name in driven)}] to_analog",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n",
+    ]
+
+
+def logic_cells(buffered):
+    """RST_N's driver, cmp's load and the macro's output buffers of the outputs named, in the one
+    order that every deck of a bench uses, so that a mismatch sample is one chip."""
+    lines = [
+        "xrst_drv rst_src 0 0 vmcu vmcu rst_pin sky130_fd_sc_hd__buf_2",
+        "xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1",
+    ]
+    return lines + [f"x{name}_buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in buffered]
+
+
 def channel_instance():
     return [f"xchan {PINS.replace('vss', '0')} abc_channel"]
 
@@ -187,6 +217,9 @@ def nearest_code(prefix):
 BAND_A_CURRENT = "@m.xchan.xfilter.xoutput.xmxa.msky130_fd_pr__pfet_01v8[id]"
 # the mean copy out of the envelope into the comparator's mean load
 MEAN_CURRENT = "@m.xchan.xenvelope.xcore.xmy1c.msky130_fd_pr__pfet_01v8[id]"
+# the comparator's diode load on the mean node, as the comparison sees the reference: the node also
+# takes the preamplifier's input capacitance, which the copy's current does not show
+MEAN_LOAD_CURRENT = "@m.xchan.xcomparator.xlm.msky130_fd_pr__nfet_01v8[id]"
 
 
 def tone_run(name, code, frequency, pieces, stop, step="0.5u", save=(BAND_A_CURRENT,)):

@@ -9,12 +9,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
+import numerics
+import timing
 
 # band mean at the comparator's inputs, the sum of band_b's load currents in an .op of the channel
 # at the calibrated code with cal_en high (codes 24, 19 and 34)
 BAND_MEAN_NA = {"tt": 22.16, "slow_cold": 20.97, "fast_hot": 21.08}
 
-TCLK = 1 / 32768
+TCLK = timing.TCLK
+# strobes two clocks high, as the logic's, every four clocks
+STROBE_HIGH = 2 * TCLK
 STROBE_PERIOD = 4 * TCLK
 FIRST_STROBE = 2 * TCLK
 READ_DELAY = 2 * TCLK
@@ -51,7 +55,7 @@ def deck(name, levels, mean):
     trim = [f"vtrim{bit}_in trim{bit}_in 0 {{{(TRIM >> bit) & 1}*vdd}}" for bit in range(6)]
     lines = channel.includes() + [
         "vdd vdd 0 {vdd}",
-        f"vstrobe_in strobe_in 0 pulse(0 {{vdd}} {FIRST_STROBE:.9g} 2n 2n {TCLK - 2e-9:.9g} {STROBE_PERIOD:.9g})",
+        f"vstrobe_in strobe_in 0 pulse(0 {{vdd}} {FIRST_STROBE:.9g} 2n 2n {STROBE_HIGH - 2e-9:.9g} {STROBE_PERIOD:.9g})",
         "vcal_en_in cal_en_in 0 {vdd}",
         *trim,
         "xstrobe_buf strobe_in 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_2",
@@ -68,8 +72,10 @@ def deck(name, levels, mean):
         f"rmean mean 0 {SOURCE_OHM:g}",
         f"cmean mean 0 {SOURCE_FARAD:g}",
 
-        # the channel's decks hold the logic's d_cosim device, which sets trtol to 1
-        ".options trtol=1",
+        # the numerics of the channel's clocked decks; with no XSPICE device here, trtol is set
+        # directly instead of through xtrtol
+        *numerics.options(),
+        f".options trtol={numerics.trtol()}",
         ".control",
         "op",
         "print v(band_b) v(mean)",
@@ -84,20 +90,9 @@ def deck(name, levels, mean):
     return channel.run(f"{name}.sp", lines, start=False)
 
 
-def edges(time, wave, level, rising):
-    """Times at which wave crosses level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if len(time) < 2 or len(time) != len(wave):
-        raise ValueError("too few or unequal transient points")
-    above = wave > level
-    found = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
-    return [float(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])) for k in found]
-
-
 def decisions(time, strobe, cmp, vdd, count, delay=READ_DELAY):
     """cmp read delay after each of the first count strobes, as the logic reads it."""
-    rises = edges(time, strobe, vdd / 2, True)
+    rises = measure.crossings(time, strobe, vdd / 2, True)
     if len(rises) < count:
         raise ValueError(f"{len(rises)} strobes in the record, {count} expected")
     times = [rise + delay for rise in rises[:count]]
@@ -128,12 +123,12 @@ def resolve_times(time, strobe, cmp, vdd, expected, read=READ_DELAY):
     """Worst delays from a strobe's rising edge to cmp's last edge towards the expected level, for
     strobes that raise and that lower cmp, and the count of strobes whose level was still wrong when
     the logic reads it; such a strobe counts as the whole read delay."""
-    rises = edges(time, strobe, vdd / 2, True)
+    rises = measure.crossings(time, strobe, vdd / 2, True)
     if len(rises) < len(expected):
         raise ValueError(f"{len(rises)} strobes in the record, {len(expected)} expected")
     if rises[len(expected) - 1] + read > time[-1]:
         raise ValueError("the last strobe has no decision in the record")
-    ups, downs = edges(time, cmp, vdd / 2, True), edges(time, cmp, vdd / 2, False)
+    ups, downs = measure.crossings(time, cmp, vdd / 2, True), measure.crossings(time, cmp, vdd / 2, False)
     delays = {True: [], False: []}
     wrong = 0
     for index in range(1, len(expected)):

@@ -306,11 +306,20 @@ def worst_of(figures, minimum=None, maximum=None):
     return min(figures, key=margin)
 
 
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) < 2 or len(time) != len(wave):
+        raise ValueError("too few or unequal transient points")
+    above = wave > level
+    found = np.nonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])[0]
+    return [float(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])) for k in found]
+
+
 def rising_edges(time, wave, level):
     """Times at which wave rises through level, linearly interpolated."""
-    above = wave > level
-    found = np.nonzero(~above[:-1] & above[1:])[0]
-    return [time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]) for k in found]
+    return crossings(time, wave, level, True)
 
 
 def period_mean(time, wave, centre, period):

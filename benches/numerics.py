@@ -5,9 +5,11 @@ import os
 STEP = "2u"
 
 # ci settings; make convergence holds the figures they give to those of the reference. The
-# comparison rests on subthreshold diode voltages, where 1 % of current is about 0.35 mV on 0.3 V,
-# so ngspice's default reltol of 1e-3 decides it by its own error. At trtol 7 a latched decision
-# flipped while the strobe was high at fast_hot.
+# comparison rests on subthreshold currents, which move by about 1.5 % for the 0.5 mV that
+# ngspice's default reltol of 1e-3 leaves on a gate near 0.5 V, so that tolerance decides it by its
+# own error. At trtol 7, and at 3, the step control sometimes takes the StrongARM's whole
+# integration in one step of 4 ns and a strobe reads the wrong way several percent from its
+# threshold; a maximum step of 5 us moved decisions too (design notes).
 CI_RELTOL = 1e-4
 CI_MAX_STEP = "2u"
 CI_TRTOL = 1
@@ -32,9 +34,13 @@ def options():
     return [".option klu", f".option reltol={reltol:g}"]
 
 
+def trtol():
+    """The truncation error factor of the chosen numerics."""
+    return REFERENCE_TRTOL if reference() else CI_TRTOL
+
+
 def tran(stop, uic=False):
     """Control lines that set trtol and run the transient to stop (s)."""
-    trtol = REFERENCE_TRTOL if reference() else CI_TRTOL
     max_step = REFERENCE_MAX_STEP if reference() else CI_MAX_STEP
     # an A device lowers trtol to 1 for the whole circuit unless xtrtol says otherwise
-    return [f"set xtrtol={trtol}", f"tran {STEP} {stop:.9g} 0 {max_step}" + (" uic" if uic else "")]
+    return [f"set xtrtol={trtol()}", f"tran {STEP} {stop:.9g} 0 {max_step}" + (" uic" if uic else "")]

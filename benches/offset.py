@@ -6,9 +6,13 @@ with the same cells in the same order as the transient. The transient starts fro
 operating point with the logic in d_cosim, built with its trim starting after the first settle
 period, since the mean has settled at the operating point, so the tone, both strobes and the
 reference trim run as in calibration. A probe current at MIC in
-quadrature with the tone's fundamental ramps from 0 to +A and then to -A, so that the band
-current at the strobes passes its mean twice, as the tone's own response does at the codes that
-the search visits. The trim centres itself on the first pass, and the second is read.
+quadrature with the tone's fundamental first holds the band's half difference at the strobes near
+zero while the trim centres itself, as the search does at the codes next to the target; it then
+rises by A above that level and sweeps to A below it, so that the band current at the strobes
+passes its mean once more, and that pass is read. The tone's own quadrature part at the held setting, up to about 4 % of the
+mean since a half code moves fc by about 0.9 %, would leave the trim a residual of that size, so a
+short transient with the probe off measures it first, and the probe cancels it while the trim
+centres.
 
 At each strobe the band current, as the comparator input sees it (the drain current of band_b's
 diode load), is taken just before the strobe's rising edge, the decision from cmp two clocks
@@ -37,27 +41,30 @@ import numerics
 import timing
 from timing import PERIOD, TCLK
 
-LOGIC_OUTPUTS = "code5 code4 code3 code2 code1 code0 half done tone strobe cal_en hold trim5 trim4 trim3 trim2 trim1 trim0"
 HELD = [f"code{bit}" for bit in range(6)] + ["half"]
 DRIVEN = ["tone", "strobe", "cal_en", "hold"] + [f"trim{bit}" for bit in range(6)]
 BAND_B_CURRENT = "@m.xchan.xcomparator.xlb.msky130_fd_pr__nfet_01v8[id]"
 
 PROBE_CODE = 32
 SETTLE_PERIODS = 2
-CENTRE_PERIODS = 10
-SWEEP_PERIODS = 16
+# a raw offset of 20 % of the mean is 27 trim units: steps of 1, 2, 4, 8, 8 and 8 reach it in six
+# periods, and the overshoots of the doubling steps die out within about twelve
+CENTRE_PERIODS = 11
+# the short transient with the probe off: its last two periods follow about 3 ring-up constants
+NULL_PERIODS = 5
+NULL_READ_PERIODS = 2
+# the filter's ring-up takes about 1.3 periods at Q = 4
+RISE_PERIODS = 2
+# about 1.7 % of the mean a period across the threshold; the sweep's half width is 7 to 13 % of
+# the mean as read at the strobes, from fast_hot to slow_cold
+SWEEP_PERIODS = 12
 PROBE_DEVIATION = 0.1
 SWEEP_MIN = 0.04
 
 
 def cells():
-    """Every standard cell around the channel, in the one order that both decks use."""
-    lines = [
-        "xrst_drv rst_src 0 0 vmcu vmcu rst_pin sky130_fd_sc_hd__buf_2",
-        "xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1",
-    ]
-    lines += [f"x{name}_buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in HELD + DRIVEN]
-    return lines + channel.channel_instance()
+    """Every standard cell around the channel, in the one order that every deck uses."""
+    return channel.logic_cells(HELD + DRIVEN) + channel.channel_instance()
 
 
 def held(code, half, vdd):
@@ -74,25 +81,18 @@ def estimate_code(freq, current, base=32, probe_code=PROBE_CODE):
     return steps // 2, steps % 2, gain, fc
 
 
-def body(code, half, vdd, probe_amplitude):
-    """Logic, probe and cells of both decks; only sources differ between them."""
+def body(code, half, vdd, probe_amplitude, null_amplitude=0.0):
+    """Logic, probe and cells of every deck; only sources differ between them."""
     release = timing.OFFSET_RELEASE
     start = timing.edges(release)
-    sweep_start = start + (SETTLE_PERIODS + CENTRE_PERIODS) * PERIOD
+    rise_start = start + (SETTLE_PERIODS + CENTRE_PERIODS) * PERIOD
+    sweep_start = rise_start + RISE_PERIODS * PERIOD
     sweep_end = sweep_start + SWEEP_PERIODS * PERIOD
-    # the first ramp lets the trim centre itself as the strobes pass the mean, the second is read
-    ramp = f"pwl(0 0 {start + SETTLE_PERIODS * PERIOD:.9g} 0 {sweep_start:.9g} {probe_amplitude:.6g} " \
-           f"{sweep_end:.9g} {-probe_amplitude:.6g})"
-    digital = [f"{name}_d" for name in LOGIC_OUTPUTS.split()]
-    lines = [
-        "vmcu vmcu 0 {vdd}",
-        f"vrst_src rst_src 0 pwl(0 0 {release:.9g} 0 {release + 1e-9:.9g} {{vdd}})",
-        "ain [rst_pin cmp_out] [rst_n cmp_d] to_logic",
-        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n",
-        f"acal [clk rst_n cmp_d] [{' '.join(digital)}] abc_cal",
-        '.model abc_cal d_cosim simulation="./abc_calibration_cosim.so"',
-        f"aout [{' '.join(name + '_d' for name in DRIVEN)}] [{' '.join(name + '_in' for name in DRIVEN)}] to_analog",
-        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n",
+    # at the null level from the tone's first edge while the trim centres itself, then one sweep
+    # about the null level across the mean, which is read
+    ramp = f"pwl(0 0 {start:.9g} {null_amplitude:.6g} {rise_start:.9g} {null_amplitude:.6g} " \
+           f"{sweep_start:.9g} {null_amplitude + probe_amplitude:.6g} {sweep_end:.9g} {null_amplitude - probe_amplitude:.6g})"
+    lines = channel.logic_cosim(release, 1e-9, DRIVEN) + [
         f"vramp ramp 0 {ramp}",
         # quadrature with the tone's fundamental, whose rising zero crossing is at the tone's edge
         f"bprobe 0 mic i=v(ramp)*cos(2*pi*{channel.TARGET_HZ:g}*(time-{start:.9g}))",
@@ -109,21 +109,36 @@ def search_deck(vdd, name, code=PROBE_CODE, half=0):
     return lines + [".control", *control, ".endc"]
 
 
-def transient_deck(code, half, vdd, probe_amplitude):
-    lines, window = body(code, half, vdd, probe_amplitude)
-    saved = ["v(strobe)", "v(cmp)", "v(tone)", BAND_B_CURRENT, channel.MEAN_CURRENT] + [f"v(trim{bit})" for bit in range(6)]
+def null_window():
+    """Strobes whose half difference the null transient reads, and the end of its record."""
+    start = timing.edges(timing.OFFSET_RELEASE)
+    end = start + NULL_PERIODS * PERIOD
+    return (end - NULL_READ_PERIODS * PERIOD, end), end + PERIOD / 2
+
+
+def transient_deck(code, half, vdd, probe_amplitude, null_amplitude=0.0, name="offset_tran", stop=None):
+    """The clocked transient; the null transient is the same deck with the probe off, cut short."""
+    lines, window = body(code, half, vdd, probe_amplitude, null_amplitude)
+    saved = ["v(strobe)", "v(cmp)", "v(tone)", BAND_B_CURRENT, channel.MEAN_LOAD_CURRENT] + [f"v(trim{bit})" for bit in range(6)]
     control = [
         *numerics.options(),
         ".control",
         "save " + " ".join(saved),
-        *numerics.tran(window[1] + PERIOD / 2),
+        *numerics.tran(window[1] + PERIOD / 2 if stop is None else stop),
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata offset_tran.txt " + " ".join(saved),
+        f"wrdata {name}.txt " + " ".join(saved),
         "rusage trantime",
         ".endc",
     ]
     return lines + control, window
+
+
+def null_difference(votes):
+    """The band's half difference at the strobes with the probe off, the mean over the periods read."""
+    if not votes:
+        raise ValueError("no period read in the null transient")
+    return sum(difference for difference, _ in votes) / len(votes)
 
 
 def strobe_samples(time, band, strobe, cmp, tone, vdd, window, period=PERIOD, delay=2 * TCLK, settle=5e-9):
@@ -201,7 +216,18 @@ def main():
         raise SystemExit(f"gain {gain:g} and band current {band:g} must be positive")
     amplitude = PROBE_DEVIATION * band / gain
 
-    deck, window = transient_deck(code, half, vdd, amplitude)
+    # the tone's own half difference at this setting, with the probe off; a probe of amplitude a
+    # moves the half difference by about -a gain / band, so a probe of d0 band / gain cancels it
+    read, stop = null_window()
+    deck, _ = transient_deck(code, half, vdd, 0.0, name="offset_null", stop=stop)
+    channel.run("offset_null.sp", head + deck, minutes=10)
+    data = measure.read_wrdata(channel.folder() / "offset_null.txt")
+    null = null_difference(period_votes(strobe_samples(
+        data["time"], np.abs(data[BAND_B_CURRENT.lower()]), data["v(strobe)"], data["v(cmp)"], data["v(tone)"], vdd,
+        read)))
+    null_amplitude = null * band / gain
+
+    deck, window = transient_deck(code, half, vdd, amplitude, null_amplitude)
     # room for the reference numerics of make convergence within the bench's 30 minutes
     channel.run("offset_tran.sp", head + deck, minutes=25)
     data = measure.read_wrdata(channel.folder() / "offset_tran.txt")
@@ -209,7 +235,7 @@ def main():
     samples = strobe_samples(data["time"], band_current, data["v(strobe)"], data["v(cmp)"], data["v(tone)"], vdd,
                              window)
     offset, bounded = vote_offset(period_votes(samples))
-    ripple, _ = measure.quadrature_ripple(data["time"], np.abs(data[channel.MEAN_CURRENT.lower()]), data["v(tone)"], vdd)
+    ripple, _ = measure.quadrature_ripple(data["time"], np.abs(data[channel.MEAN_LOAD_CURRENT.lower()]), data["v(tone)"], vdd)
     trims = [int(sum((data[f"v(trim{bit})"][index] > vdd / 2) << bit for bit in range(6)))
              for index in (np.searchsorted(data["time"], window[0]), -1)]
 
@@ -217,6 +243,7 @@ def main():
         print("note: every vote went one way; offset_pct is the sweep's extreme, a lower bound")
     print(f"offset_pct = {100 * offset:.4f}")
     print(f"ripple_pct = {abs(100 * ripple):.4f}")
+    print(f"null_pct = {100 * null:.4f}")
     print(f"code = {code}")
     print(f"half = {half}")
     print(f"fc_probe_code_hz = {fc:.2f}")

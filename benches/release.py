@@ -9,8 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
 import silence
+import timing
 
-HOLD = 32 / channel.TARGET_HZ
+# hold falls as at the end of calibration, after the logic's hold phase
+HOLD = timing.HOLD_PERIODS * timing.PERIOD
 WATCH = 10e-3
 EDGE = 2e-9
 

@@ -1,19 +1,20 @@
-"""Ripple of the comparator's mean copy in quadrature with the calibration tone.
+"""Ripple of the comparator's reference in quadrature with the calibration tone.
 
 The DAC is held at the code nearest the target, estimated from fc at code 32 as the offset bench
 does, and the tone (a square at the target) runs through the macro's own output buffer with
 cal_en and hold high and the strobe low, as in the calibration's settle phase. The transient
-starts from the operating point with the tone low. The mean copy is the current out of the
-envelope's mean pin into the comparator's mean load, and the band current that of the filter's
-band_b output into its own load. Both are read at the two strobe instants of every tone period,
-two and six clocks after the tone's rising edge.
+starts from the operating point with the tone low. The reference is the current of the
+comparator's diode load on the mean node, which follows the node's voltage as the comparison sees
+it; the mean copy is the current out of the envelope's mean pin into that node, and the band
+current that of the filter's band_b output into its own load. All are read at the two strobe
+instants of every tone period, two and six clocks after the tone's rising edge.
 
-ripple_pct is the half difference of the mean copy between the early and the late strobe, over
-its average across the period, averaged over the last periods of the record. The late strobe is
-compared with the average of the early strobes on either side of it, so that the tracker's
-settling, a slow drift, drops out to first order. The tracker is still a few percent below the
-band mean in that window, which moves the figure by as much in relative terms.
-"""
+ripple_pct is the half difference of the reference between the early and the late strobe, over
+its average across the period, averaged over the last periods of the record; copy_ripple_pct is
+the same of the mean copy. The late strobe is compared with the average of the early strobes on
+either side of it, so that the tracker's settling, a slow drift, drops out to first order. The
+tracker is still a few percent below the band mean in that window, which moves the figure by as
+much in relative terms."""
 
 import os
 import sys
@@ -53,16 +54,18 @@ def main():
     code, half, _, fc = offset.estimate_code(*channel.band_current("ripple_search"))
 
     stop = TONE_START + SETTLE + (MEASURED_PERIODS + 1.5) * PERIOD
-    saved = ["v(tone)", channel.MEAN_CURRENT, BAND_B_CURRENT]
+    saved = ["v(tone)", channel.MEAN_CURRENT, channel.MEAN_LOAD_CURRENT, BAND_B_CURRENT]
     control = ["save " + " ".join(saved), f"tran 10u {stop:.9g}", "set wr_singlescale", "set wr_vecnames",
                "wrdata ripple_tran.txt " + " ".join(saved), "rusage trantime"]
     channel.run("ripple_tran.sp", deck(code, half, vdd, control), minutes=10)
     data = measure.read_wrdata(channel.folder() / "ripple_tran.txt")
-    ripple, mean = measure.quadrature_ripple(data["time"], np.abs(data[channel.MEAN_CURRENT.lower()]), data["v(tone)"], vdd, MEASURED_PERIODS)
+    ripple, _ = measure.quadrature_ripple(data["time"], np.abs(data[channel.MEAN_LOAD_CURRENT.lower()]), data["v(tone)"], vdd, MEASURED_PERIODS)
+    copy_ripple, mean = measure.quadrature_ripple(data["time"], np.abs(data[channel.MEAN_CURRENT.lower()]), data["v(tone)"], vdd, MEASURED_PERIODS)
     band_ripple, band = measure.quadrature_ripple(data["time"], np.abs(data[BAND_B_CURRENT.lower()]), data["v(tone)"], vdd, MEASURED_PERIODS)
 
     print(f"ripple_pct = {abs(100 * ripple):.4f}")
     print(f"ripple_signed_pct = {100 * ripple:.4f}")
+    print(f"copy_ripple_pct = {100 * copy_ripple:.4f}")
     print(f"band_mean_na = {band * 1e9:.4f}")
     print(f"mean_copy_na = {mean * 1e9:.4f}")
     print(f"band_quadrature_pct = {100 * band_ripple:.3f}")

@@ -410,11 +410,15 @@ the bank, which is not built yet, and stand in ``signoff/pending`` until it is.
        held about 3.9 % of trim residual.
      - serious
      - The trim unit is 1/136 of the mean load at mid trim (0.74 %), each binary group one
-       device; the mean copy has a pole of its own, which takes its ripple from about 1.3 % to
-       below 0.06 %; the trim's step is capped at 8 units (about 6 % of the mean).
+       instance of its unit with m = k and mult = k, so that the trim stays binary at the
+       corners; the mean copy has a pole of its own, which takes its ripple from about 1.3 % to
+       below 0.06 %; the preamplifier's bias copies take the mean's gate only, so that its tail no
+       longer follows the band and the reference node swings 2.6 times less; the trim's step is
+       capped at 8 units (about 6 % of the mean). The offset bench cancels the tone's own
+       quadrature difference while the trim centres.
      - ``offset`` (rows cmp_offset_slow, cmp_offset_hot and cmp_offset_tt, which also print the
-       ripple) and ``ripple`` (row mean_ripple at every corner). The ripple row is met; the offset
-       rows still miss in some samples and stand in ``signoff/pending``.
+       reference's ripple), ``ripple`` (row mean_ripple at every corner, read on the comparator's
+       own mean load) and ``groups`` (row group_match at every corner).
    * - V3
      - The bank's DONE budget fails on the plan's own sequence: 3,587 clocks (109.5 ms) without a
        repeat and 251 ms with two repeats in each channel.

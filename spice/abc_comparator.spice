@@ -10,13 +10,16 @@ xg6 clk clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 
 * diode loads of 104 units, switched off with cal_en; stacked switches because the inputs float
 * to vdd when off
-xlb band_b band_b sb vss sky130_fd_pr__nfet_01v8 w=43.68 l=4 nf=104 ad=6.3336 as=6.4554 pd=73.84 ps=75.26
+xlb band_b band_b sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=104 mult=104
 xsb sb cal_en sb2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb2 sb2 cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlm mean mean sm vss sky130_fd_pr__nfet_01v8 w=43.68 l=4 nf=104 ad=6.3336 as=6.4554 pd=73.84 ps=75.26
+xlm mean mean sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=104 mult=104
 xsm sm cal_en sm2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm2 sm2 cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* a group of k units (loads, trim groups, bias copies) is one instance of the unit with m = k and
+* mult = k: the unit's width keeps the kit's corner shift equal in every group, so the trim stays
+* binary at every corner, and mult scales the group's mismatch draw to its whole area
 * reference trim beside the mean load, binary groups of the load's own unit, so that a unit is
 * 1/136 of the load at mid trim; a group is switched by its gate, grounded when
 * off, so that no source node floats between strobes
@@ -34,19 +37,19 @@ xti0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 
 xti0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtp5 mean trim5 gt5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd5 gt5 trimb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt5 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
+xt5 mean gt5 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
 xtp4 mean trim4 gt4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd4 gt4 trimb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt4 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
+xt4 mean gt4 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 xtp3 mean trim3 gt3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd3 gt3 trimb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt3 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
+xt3 mean gt3 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 xtp2 mean trim2 gt2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd2 gt2 trimb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt2 mean gt2 sm vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+xt2 mean gt2 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 xtp1 mean trim1 gt1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd1 gt1 trimb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt1 mean gt1 sm vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xt1 mean gt1 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 xtp0 mean trim0 gt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtd0 gt0 trimb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt0 mean gt0 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,31 +58,36 @@ xt0 mean gt0 sm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.
 * and mid trim balances at every corner
 xbp5 band_b vdd gb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd5 gb5 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb5 band_b gb5 sb vss sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
+xb5 band_b gb5 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
 xbp4 band_b vss gb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd4 gb4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb4 band_b gb4 sb vss sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78
+xb4 band_b gb4 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 xbp3 band_b vss gb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd3 gb3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb3 band_b gb3 sb vss sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
+xb3 band_b gb3 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 xbp2 band_b vss gb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd2 gb2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb2 band_b gb2 sb vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+xb2 band_b gb2 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 xbp1 band_b vss gb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd1 gb1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xb1 band_b gb1 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xb1 band_b gb1 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 xbp0 band_b vss gb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbd0 gb0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xb0 band_b gb0 sb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* preamplifier bias, unit copies of both inputs, about 0.45 uA in the tail at every corner
-xca pbn band_b sc vss sky130_fd_pr__nfet_01v8 w=10.08 l=4 nf=24 ad=1.4616 as=1.5834 pd=17.04 ps=18.46
-xcm pbn mean sc vss sky130_fd_pr__nfet_01v8 w=10.08 l=4 nf=24 ad=1.4616 as=1.5834 pd=17.04 ps=18.46
+* preamplifier bias, unit copies of the mean's load, about 0.45 uA in the tail at every corner.
+* a copy of band_b made the tail follow the band, so the pair's common source swung 74 mV at
+* fast_hot and its gate capacitance moved the mean node by 1.9 mV, about 5 % of the mean, in
+* quadrature with the band: the early and late strobes then read about 4.5 % apart. the dummy keeps
+* band_b's capacitance equal to the mean's
+xca pbn mean sc vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=24 mult=24
+xcm pbn mean sc vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=24 mult=24
+xcad vss band_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=24 mult=24
 xsc sc cal_en sc2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsc2 sc2 cal_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd pbn pbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpu pbn cal_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpt ptail pbn vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=4 nf=68 ad=9.86 as=10.15 pd=87.72 ps=90.3
+xpt ptail pbn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=68 mult=68
 
 * preamplifier; a standard pmos pair would leave its tail no headroom at slow_cold, and the
 * low-threshold diode loads hold the strongarm pair's gates near 0.8 V; the capacitors take the

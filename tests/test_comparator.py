@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import comparator  # noqa: E402
+import measure  # noqa: E402
 
 VDD = 1.8
 READ = 10e-6
@@ -35,15 +36,15 @@ STROBES = [5e-6, 25e-6, 45e-6, 65e-6, 85e-6]
 def test_edges_interpolate_and_keep_direction():
     time = np.array([0, 1, 2, 3, 4, 5], dtype=float)
     wave = np.array([0, 0, 2, 2, 0, 0], dtype=float)
-    assert comparator.edges(time, wave, 0.5, True) == pytest.approx([1.25])
-    assert comparator.edges(time, wave, 0.5, False) == pytest.approx([3.75])
-    assert comparator.edges(time, wave, 1.5, True) == pytest.approx([1.75])
+    assert measure.crossings(time, wave, 0.5, True) == pytest.approx([1.25])
+    assert measure.crossings(time, wave, 0.5, False) == pytest.approx([3.75])
+    assert measure.crossings(time, wave, 1.5, True) == pytest.approx([1.75])
 
 
 @pytest.mark.parametrize("time, wave", [([0.0], [0.0]), ([0.0, 1.0], [0.0])])
 def test_edges_refuse_short_or_unequal(time, wave):
     with pytest.raises(ValueError):
-        comparator.edges(time, wave, 0.5, True)
+        measure.crossings(time, wave, 0.5, True)
 
 
 def test_decisions_read_two_clocks_after_each_strobe():

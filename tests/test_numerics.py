@@ -23,3 +23,10 @@ def test_unknown_setting_fails(monkeypatch):
     monkeypatch.setenv("ABC_NUMERICS", "loose")
     with pytest.raises(SystemExit):
         numerics.tran(0.005)
+
+
+def test_trtol_follows_the_chosen_numerics(monkeypatch):
+    monkeypatch.delenv("ABC_NUMERICS", raising=False)
+    assert numerics.trtol() == numerics.CI_TRTOL
+    monkeypatch.setenv("ABC_NUMERICS", "reference")
+    assert numerics.trtol() == numerics.REFERENCE_TRTOL == 1

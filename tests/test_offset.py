@@ -205,3 +205,34 @@ def test_refine_deck_holds_the_setting_it_is_given():
         assert f"vcode{bit}_in code{bit}_in 0 {VDD * level:g}" in lines
     assert f"vhalf_in half_in 0 {VDD:g}" in lines
     assert "wrdata offset_refine_v.txt" in lines
+
+
+def test_probe_holds_the_null_level_while_the_trim_centres():
+    transient, window = offset.transient_deck(23, 0, VDD, 5e-9, -2e-9)
+    ramp = next(line for line in transient if line.startswith("vramp"))
+    points = [float(value) for value in ramp.split("pwl(")[1].rstrip(")").split()]
+    times, values = points[0::2], points[1::2]
+    start = timing.edges(timing.OFFSET_RELEASE)
+    centred = start + (offset.SETTLE_PERIODS + offset.CENTRE_PERIODS) * timing.PERIOD
+    assert times[:3] == pytest.approx([0, start, centred]) and values[:3] == pytest.approx([0, -2e-9, -2e-9])
+    assert times[3] == pytest.approx(window[0]) and values[3] == pytest.approx(3e-9)
+    assert times[4] == pytest.approx(window[1]) and values[4] == pytest.approx(-7e-9)
+
+
+def test_null_transient_is_the_same_deck_cut_short():
+    read, stop = offset.null_window()
+    null, _ = offset.transient_deck(23, 0, VDD, 0.0, name="offset_null", stop=stop)
+    full, _ = offset.transient_deck(23, 0, VDD, 0.0)
+    assert random_instances(null) == random_instances(full)
+    assert any(line.startswith("wrdata offset_null.txt ") for line in null)
+    tran = next(line for line in null if line.startswith("tran "))
+    assert float(tran.split()[2]) == pytest.approx(stop)
+    assert read[1] - read[0] == pytest.approx(offset.NULL_READ_PERIODS * timing.PERIOD)
+    assert read[1] < stop
+
+
+def test_null_difference_is_the_mean_half_difference():
+    assert offset.null_difference([(0.03, 1), (0.01, 0), (-0.01, -1)]) == pytest.approx(0.01)
+    assert offset.null_difference([(-0.04, 0), (-0.02, 0)]) == pytest.approx(-0.03)
+    with pytest.raises(ValueError):
+        offset.null_difference([])

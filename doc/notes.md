@@ -632,3 +632,74 @@ took 46 minutes and 20,233 s of CPU; calibrate took 812 to 910 s a corner and ea
 136 to 219 s. The same work on a clean clone of 39e3a3d gave the same figures in 28 minutes and
 12,041 s, with calibrate at 453 to 472 s a corner and offset samples at 94 to 110 s, so the
 machine's speed varies by about a factor of two between runs.
+
+## Binary groups as their unit's copies
+
+The groups of one device with w = k units and nf = k (entries above) carried 5 % (DAC) and 28 %
+(trim) more or less than their units at slow_cold and fast_hot, because the kit's continuous models
+scale the corner shift of the threshold by 0.035 x 7 / w + 0.965 of the instance's whole width, and
+pick their bins by it. At slow_cold the trim's step from code 31 to 32 was 1.42 % of the mean and at
+fast_hot 0.07 %, so the trim was not binary at the two extremes that the offset rows judge. Each group
+is now one instance of its unit with m = k and mult = k: m= keeps the unit's width, so its bin and
+corner shift, and the kit's mult, a parameter of its own, scales the mismatch draw with
+sqrt(l w mult) to the group's area. A scratch .op (2026-12-21) gave a 16-unit trim group and a
+4-unit DAC group the current of their separate units to the last printed digit at slow_cold and
+fast_hot, and with mismatch on, 40 seeds at slow_cold gave the 16-unit group a current sigma of
+2.67 % against 2.78 % for the sum of 16 separate units. The new groups bench draws every such
+instance of the comparator and the DAC beside its k units at the same bias at every corner; its
+first cut showed the tail group of 68 pmos units 1.3 % off at slow_cold, which was the
+configuration's shunt of 1e12 ohm on each unit's internal nodes at 60 pA a unit, and with the
+shunt lifted in that deck every group matches within 0.0001 % (project row group_match, 0.2 %).
+
+## Trim stopped short of its threshold by the probe's ramp
+
+With the matched groups the offset bench still missed 3 % in one sample of the first 16 at
+slow_cold (3.45 %, sample 3) and in four at fast_hot (up to 3.73 %; runs off_slow_m and off_hot_m,
+2026-12-21). In each the trim centred on the probe's first ramp, which rose from 0 to +A in the
+centring window: the two reads agreed only while the band's half difference was smaller than the
+remaining offset, so the trim moved 1, 2 and 4 units in the first three periods and stopped where
+the ramp overtook it (sample 3: 32 to 39, with the threshold still 4.4 % off), then walked another
+7 units in the middle of the read sweep, and the periods before that walk widened the figure.
+Holding the probe at zero while the trim centres was not enough either: at the setting nearest the
+target the tone's own response leaves a half difference of up to about 4 % at the strobes (a half
+code moves fc by about 0.9 % and the response's quadrature part by about 8 times that), and an
+ideal comparator with the logic's trim steps, modelled period by period (scratch script, offsets
+to 22 % and tone differences to 4.5 %), still read up to 3.8 %. The bench now measures that half
+difference with the probe off in a short transient of 5 periods of the same deck (null_pct), holds
+the probe at the level that cancels it for 11 periods of centring, then sweeps once from +A to -A
+and reads that pass. The same model gives at most 1.2 % for an ideal comparator with up to 1.5 %
+of the tone's difference left over. The sweep runs about the null level, since a sweep about zero
+left the threshold outside its reach in 7 of 30 fast_hot samples (run off_hot_t1), and with the
+preamplifier's bias from the mean alone (next entries but one) the 30 samples read at most 1.14 %
+at slow_cold and 1.66 % at fast_hot (runs off_slow_d and off_hot_d, 2026-12-21, trtol 1).
+
+## Looser step control skipping the StrongARM's integration
+
+At trtol 7 the offset transient takes about 1.8 times fewer points. With it, slow_cold sample 23
+read 7.2 % and fast_hot sample 24 read 4.2 % (runs off_slow_n and off_hot_n, 2026-12-21), each from
+one strobe that read the wrong way 5 to 7 % from its threshold; the deck of sample 24 rerun with the
+StrongARM's nodes saved showed one step of 4.4 ns over the whole integration, from clk at 0.2 V to
+p and q below 1 V, where the strobes before it took 15 to 25 steps. At trtol 3 slow_cold sample 12
+read 6.6 % the same way (run off_slow_n3, 35 samples done). clk's pull-up at 0.42/16 in place of
+0.42/4 spread the integration over about 30 ns and mended these three decks at trtol 7, but the
+comparator bench at fast_hot then read all 8 of its resolve strobes the wrong way, the step control
+stepping 10.6 ns across the slower integration. A maximum step of 5 us in place of 2 us changed
+decisions from the eighth strobe on in two slow_cold samples. The clocked benches stay at trtol 1
+and a maximum step of 2 us, with the pull-up at 0.42/4.
+
+## Reference moving with the band at fast_hot
+
+At fast_hot the offset bench read 1.7 to 3.0 % in most samples against 0.3 to 1.2 % at slow_cold,
+and sample 13 read 3.04 % at trtol 1 (run off_hot_t1, 2026-12-21). In that sample the early
+strobes switched at a half difference of +1.3 % of the mean and the late ones at -3.2 %, while the
+StrongARM switched at the same preamplifier output in both (within 0.5 mV): the comparator's mean
+node sat about 1.6 mV higher at the early strobes than at the late ones, although the mean copy's
+current into it stayed within 0.1 %. The ripple bench's deck at fast_hot, with V(mean) saved,
+showed the mean node swinging 1.9 mV peak to peak in phase with the band's slope, so at its
+largest at the strobes. The preamplifier's bias came from unit copies of both inputs, so its tail
+current followed band_b by about 30 %, the pair's common source swung 74 mV, and the input
+device's gate capacitance on the mean side, about 0.4 pF in moderate inversion, pushed a current
+into a node of 0.6 uS. Both bias copies now take the mean's gate, with a dummy of the same size on
+band_b for equal input capacitance: the same deck gave 17 mV of common-source swing and 0.73 mV
+peak to peak on the mean node. The ripple bench measures the mean copy's current, not the mean
+node, which is why it did not show this.
