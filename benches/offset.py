@@ -9,10 +9,10 @@ reference trim run as in calibration. A probe current at MIC in
 quadrature with the tone's fundamental first holds the band's half difference at the strobes near
 zero while the trim centres itself, as the search does at the codes next to the target; it then
 rises by A above that level and sweeps to A below it, so that the band current at the strobes
-passes its mean once more, and that pass is read. The tone's own quadrature part at the held setting, up to about 4 % of the
-mean since a half code moves fc by about 0.9 %, would leave the trim a residual of that size, so a
-short transient with the probe off measures it first, and the probe cancels it while the trim
-centres.
+passes its mean once more, and that pass is read. The tone's own quadrature part at the held
+setting, up to about 4 % of the mean since a half code moves fc by about 0.9 %, would leave the
+trim a residual of that size, so a short transient with the probe off measures it first, and the
+probe cancels it while the trim centres.
 
 At each strobe the band current, as the comparator input sees it (the drain current of band_b's
 diode load), is taken just before the strobe's rising edge, the decision from cmp two clocks

@@ -441,9 +441,10 @@ the bank, which is not built yet, and stand in ``signoff/pending`` until it is.
        settings measured, and the offset rows 61 transients of about 420 s.
      - blocking
      - CLK enters d_cosim as a digital clock, the DAC's and the trim's binary groups are one
-       device each, strobes fall on tone edges and run only while their reads are used, the
-       offset window is 28 tone periods, and the clocked benches run at numerics that
-       ``make convergence`` holds to the reference (reltol 1e-4, which doubles their cost).
-     - ``.ci/run`` prints the time and CPU of the whole check; ``make convergence``. The budget is
-       not met yet and stands in ``signoff/pending`` (key ``ci_time``), and so does the
-       convergence run (key ``convergence``).
+       instance each, strobes fall on tone edges and run only while their reads are used, the
+       offset bench takes 27.5 tone periods after a 5.5-period null transient, and the clocked
+       benches run at numerics that ``make convergence`` holds to the reference (reltol 1e-4 and
+       trtol 1: looser settings let the step control skip the StrongARM's integration).
+     - ``.ci/run`` prints the time and CPU of the whole check (32.7 minutes and 13,661 s in the
+       run of 67b26b8); ``make convergence``. The budget is not met and stands in
+       ``signoff/pending`` (key ``ci_time``).

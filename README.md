@@ -36,7 +36,7 @@ simulates its extracted netlist; the other blocks are schematics.
 
 ## Results
 
-Figures of the `signoff run` of commit b8720e2 in `.ci/run` on a clean clone with an empty HOME
+Figures of the `signoff run` of commit 67b26b8 in `.ci/run` on a clean clone with an empty HOME
 (2026-12-21, exit 0), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and
 fast_hot (ff, 1.95 V, 70 C, high MIM). Every transistor figure comes from the extracted layout of
 the filter core with the other blocks as schematics. The worst corner is named, and mismatch rows
@@ -48,24 +48,25 @@ SIGNOFF OPEN: every locked row of the specification is met, and what stays open 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Calibrated fc error, typical corner | -5 to 5 % | 0.61 % | tt | met |
-| Calibrated fc error, every corner | -5 to 5 % | 1.59 % | fast_hot | met |
+| Calibrated fc error, every corner | -5 to 5 % | 1.02 % | slow_cold | met |
 | Q at the code nearest 4.096 kHz | 3.2 to 4.8 | 3.87 | fast_hot | met, extracted |
 | Dynamic range at 3 % THD | at least 45 dB | 46.12 dB | slow_cold | met, extracted, 1.12 dB of margin |
-| Q sigma over mean, mismatch | at most 8 % | 4.01 % | slow_cold | met |
-| fc at code 2, mismatch | at most 4096 Hz | 3222 Hz | slow_cold | met |
-| fc at code 61, mismatch | at least 4096 Hz | 5699 Hz | slow_cold | met |
-| Envelope t90 after a 20 dB tone step | at most 3 ms | 1.66 ms | fast_hot | met |
+| Q sigma over mean, mismatch | at most 8 % | 4.02 % | slow_cold | met |
+| fc at code 2, mismatch | at most 4096 Hz | 3201 Hz | slow_cold | met |
+| fc at code 61, mismatch | at least 4096 Hz | 5671 Hz | slow_cold | met |
+| Envelope t90 after a 20 dB tone step | at most 3 ms | 1.85 ms | fast_hot | met |
 | Supply power after calibration, with the logic's 4 nW | at most 1.5 uW | 1.05 uW | tt | met |
 | Smallest loop phase margin | at least 45 deg | 61.0 deg | slow_cold | met |
-| Model gain error at five tones | at most 1 dB | 0.158 dB | slow_cold | met, model against extracted |
+| Model gain error at five tones | at most 1 dB | 0.157 dB | slow_cold | met, model against extracted |
 | Logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | Icarus | met |
 | Logic flow: routing violations | 0 | 0 | OpenROAD | met |
 | Logic flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.112 ns (hold, fast) | OpenROAD | met |
-| fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4593 Hz | fast_hot | met |
-| Comparator resolution for 1 % of the band mean (project row) | at most 200 ns | 21.5 ns | slow_cold | met |
-| Mean copy's ripple in quadrature (project row) | at most 0.5 % | 0.046 % | fast_hot | met |
-| Comparison offset, typical (project row) | at most 3 % | 1.18 % | tt | met |
-| Comparison offset, mismatch (project rows) | at most 3 % | 5.86 %, 4.94 % | slow_cold, fast_hot | missed in 2 and 6 of 30 samples (listed) |
+| fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4614 Hz | fast_hot | met |
+| Comparator resolution for 1 % of the band mean (project row) | at most 200 ns | 21.6 ns | slow_cold | met |
+| Reference's ripple in quadrature, on the comparator's mean load (project row) | at most 0.5 % | 0.45 % | fast_hot | met |
+| Binary group against its separate units (project row) | at most 0.2 % | 0.0000 % | every corner | met |
+| Comparison offset, typical (project row) | at most 3 % | 0.62 % | tt | met |
+| Comparison offset, mismatch (project rows) | at most 3 % | 1.14 %, 1.66 % | slow_cold, fast_hot | met in every sample |
 | IENV in silence, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.023, 0.106 nA | slow_cold, fast_hot | met |
 | Peak IENV over 10 ms after hold falls, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.027, 0.113 nA | slow_cold, fast_hot | met |
 | Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1389, 0.0783, 0.1743 nA | 0.034, 0.016, 0.082 nA | tt, slow_cold, fast_hot | met |
@@ -75,21 +76,24 @@ SIGNOFF OPEN: every locked row of the specification is met, and what stays open 
 | Dynamic range, stretch | at least 55 dB | 46.12 dB | slow_cold | missed (stretch) |
 | Supply power, stretch | at most 0.8 uW | 1.05 uW | tt | missed (stretch) |
 
-The calibration set code 24 plus the half unit at tt, 20 at slow_cold and 36 plus the half unit at
-fast_hot, without a repeat, and raised DONE 39.63 ms after the supply ramp began (reset released
-at 0.5 ms). The trim held mid scale until its start and stood at 32 when the search began at every
-corner. Against the earlier comparator every calibrated fc moved up, by 0.7 % at tt, 1.5 % at
-slow_cold and 2.1 % at fast_hot, still within the limit. The dynamic range takes its noise from
-.noise, because ngspice has no periodic noise analysis and its devices are silent in transient;
-after calibration nothing in the channel is clocked. The logic bench tolerates a comparison offset
-of 0.24 of the band mean with the trim unit of 1/136 of the mean load, keeps all 44 cases of a
-steady sound swept from 0 to 1 kHz off the tone within 5 %, and ends all 12 of its runs with a
-comparison that reads noise at code 0.
+The calibration set code 24 plus the half unit at tt, 20 plus the half unit at slow_cold and 35
+plus the half unit at fast_hot, without a repeat, and raised DONE 39.63 ms after the supply ramp
+began (reset released at 0.5 ms). The trim held mid scale until its start and stood at 32, 32 and
+31 when the search began. Each binary group of the DAC and of the comparator is now one instance of
+its unit with m = k and mult = k, which carries its units' current at every corner; the DAC's
+groups of one wide device had been 4 to 5 % off their units at slow_cold and fast_hot, and fc at
+fast_hot moved from 1.59 % to 0.71 %. The dynamic range takes its noise from .noise, because
+ngspice has no periodic noise analysis and its devices are silent in transient; after calibration
+nothing in the channel is clocked. The logic bench tolerates a comparison offset of 0.24 of the
+band mean with the trim unit of 1/136 of the mean load, keeps all 44 cases of a steady sound swept
+from 0 to 1 kHz off the tone within 5 %, and ends all 12 of its runs with a comparison that reads
+noise at code 0.
 
-The comparison's offset misses 3 % in some mismatch samples. In those samples the two reads of
-several periods in the middle of the offset bench's sweep agree while the trim moves 9 to 13
-units, and the cause has not been found; the rows stand in `signoff/pending` with the analysis in
-the design notes.
+The comparison's offset now meets 3 % in every mismatch sample. Three faults had held it above:
+the trim's groups of one wide device were not binary at the two extremes, the offset bench let a
+ramp of its probe stop the trim short of its threshold, and the preamplifier's bias copied band_b,
+so that its input capacitance moved the reference node with the band and the early and late
+strobes read about 4.5 % apart at fast_hot (design notes).
 
 The drawn core passes its own `signoff run signoff/abc_filter_core.toml` with SIGNOFF PASS: no DRC
 error in KLayout or Magic, LVS matched by netgen, and Q of the core alone between 3.56 and 4.20 over
@@ -99,15 +103,15 @@ ranges that once missed a row, and ended SIGNOFF PASS. The corner closure (`make
 closure, and the analogbandchannel datasheet holds the curves and the electrical characteristics;
 both are under `doc/`.
 
-A second `.ci/run` on a clean clone of 39e3a3d, which changes only documents after b8720e2, gave
-every figure above to its last digit and took 28 minutes on 8 cores and 12,041 s of CPU (user and
-system, printed by `.ci/run`), against an aim of 30 minutes and 12,000 s; the run of b8720e2 had
-taken 46 minutes and 20,233 s for the same work, so the machine's speed varies by about a factor
-of two between runs. In the run of 39e3a3d calibrate took 453 to 472 s of transient CPU a corner,
-within its budget of 600 s, and each offset sample 94 to 110 s against 60 s. The clocked benches
-run at reltol 1e-4, which converged decisions of the subthreshold comparison need and which
-doubled their cost after the digital clock, the device groups and the strobe timing had cut it
-(design notes). The overrun of the CPU and of the offset samples stands in `signoff/pending`.
+The `.ci/run` of 67b26b8 took 32.7 minutes on 8 cores and 13,661 s of CPU (13,165 s user and
+496 s system, printed by `.ci/run`), against an aim of 30 minutes and 12,000 s. Two closure runs
+(`make calibrate-mismatch` and `make convergence`) ran beside it at the lowest scheduling priority,
+which took little of its CPU but some of its wall time. In that run calibrate took 455 to 509 s of
+transient CPU a corner, within its budget of 600 s, and each offset sample 96 to 137 s, plus 16 to
+24 s for its short transient with the probe off, against 60 s. The clocked benches run at reltol
+1e-4 and trtol 1: at looser settings the step control sometimes took the StrongARM's whole
+integration in one step and a strobe read the wrong way (design notes). The overrun stands in
+`signoff/pending`.
 
 ## Use
 

@@ -99,7 +99,7 @@ Calibration at tt in the sign-off run (calibrate bench, extracted core, logic in
 
 ## Electrical characteristics
 
-Figures of the sign-off run of commit b8720e2 (`signoff run signoff/channel.toml` in `.ci/run` on
+Figures of the sign-off run of commit 67b26b8 (`signoff run signoff/channel.toml` in `.ci/run` on
 a clean clone, 2026-12-21) over tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot
 (ff, 1.95 V, 70 C, high MIM), unless a row names another source. Transistor figures come from the
 extracted layout of the filter core with the other blocks as schematics. Mismatch figures cover 30
@@ -110,29 +110,30 @@ fixed-seed samples.
 | Supply voltage | | 1.5 | 1.8 | 1.95 | V | |
 | Temperature | | 0 | 27 | 70 | C | |
 | IREF | sunk, source resistance at least 10 GOhm | | 50 | | nA | |
-| Calibrated fc error from 4.096 kHz | every corner | 0.61 | 0.61 | 1.59 | % | extracted core |
+| Calibrated fc error from 4.096 kHz | every corner | 0.61 | 0.61 | 1.02 | % | extracted core |
 | Calibrated fc error, mismatch | samples 1 to 30 at slow_cold, 1 to 7 at fast_hot (comparator and logic of e50eaaf, not rerun on this version) | -1.15 | | 0.52 | % | extracted core, `make calibrate-mismatch`, Corner closure, Calibration in mismatch |
 | Calibration time, RST_N release to DONE | no repeat | | 39.13 | 86.0 | ms | logic; max with two repeats |
 | fc per DAC unit, fc_unit | tt | | 70.6 | | Hz | model bench fit |
 | DAC base, N_base | tt | | 34.6 | | units | model bench fit |
 | Q | code nearest 4.096 kHz | 3.87 | 3.98 | 4.02 | | extracted core |
-| Q sigma over mean | slow_cold, mismatch | | | 4.01 | % | extracted core |
-| fc at code 2 | slow_cold, mismatch | | | 3222 | Hz | extracted core |
-| fc at code 61 | slow_cold and fast_hot, mismatch | 4593 | | | Hz | extracted core |
+| Q sigma over mean | slow_cold, mismatch | | | 4.02 | % | extracted core |
+| fc at code 2 | slow_cold, mismatch | | | 3201 | Hz | extracted core |
+| fc at code 61 | slow_cold and fast_hot, mismatch | 4614 | | | Hz | extracted core |
 | Input amplitude at 3 % THD | tone at fc | 57.4 | 60.0 | 64.4 | nA | extracted core |
 | Dynamic range | 3 % THD over noise from 100 Hz to 20 kHz | 46.12 | 47.20 | | dB | extracted core, noise from .noise |
-| Envelope t90 | tone at fc steps from 30 to 10 dB below 3 % THD | 1.09 | 1.38 | 1.66 | ms | extracted core |
+| Envelope t90 | tone at fc steps from 30 to 10 dB below 3 % THD | 1.12 | 1.38 | 1.85 | ms | extracted core |
 | Envelope release time constant | tt | | 33.6 | | ms | model bench fit |
-| IENV, weak tone | 30 dB below 3 % THD | 0.154 | 0.277 | 0.349 | nA | extracted core |
+| IENV, weak tone | 30 dB below 3 % THD | 0.155 | 0.277 | 0.347 | nA | extracted core |
 | IENV in silence | mismatch, slow_cold and fast_hot | | | 0.106 | nA | extracted core |
 | IENV peak from DONE to DONE + 10 ms | every corner | | 0.034 | 0.082 | nA | extracted core |
 | Supply power after DONE | quiet input, with the logic | 0.78 | 1.05 | 1.27 | uW | extracted core and flow |
 | Logic power after DONE | clock gated, tt Liberty | | 2.90 | | nW | flow |
 | Smallest loop phase margin | every loop and corner | 61.0 | 63.4 | | deg | extracted core |
-| Model gain error | fc/2 to 2 fc, five tones | | 0.121 | 0.158 | dB | model against extracted core |
-| Comparison offset after trim | tone running | | 1.18 | 5.86 | % of band mean | extracted core; max over mismatch |
-| Comparator resolution, 1 % of the band mean | either sign | 9.9 | 11.7 | 21.5 | ns | comparator alone, schematic |
-| Mean copy's ripple in quadrature | tone running | 0.033 | | 0.046 | % of band mean | extracted core |
+| Model gain error | fc/2 to 2 fc, five tones | | 0.121 | 0.157 | dB | model against extracted core |
+| Comparison offset after trim | tone running | | 0.62 | 1.66 | % of band mean | extracted core; max over mismatch |
+| Comparator resolution, 1 % of the band mean | either sign | 9.9 | 11.8 | 21.6 | ns | comparator alone, schematic |
+| Reference's ripple in quadrature, on the comparator's mean load | tone running | 0.30 | 0.37 | 0.45 | % of band mean | extracted core |
+| Binary group's current against its separate units | same bias, every group | | | 0.0000 | % | schematic |
 | Filter core area | | | 500.8 x 200.6 | | um | layout |
 
 The min and max columns give the extremes over the corners. Power is the supply current over the
@@ -141,7 +142,7 @@ last millisecond of the calibrate run times VDD, plus the flow's bound of 4 nW f
 ## Typical curves
 
 The curves were drawn by `doc/datasheet_plots.py` from the run folders of the sign-off run of
-b8720e2.
+67b26b8.
 
 ![Band response at the calibrated code](response.png)
 

@@ -631,7 +631,12 @@ decisions need roughly doubled the cost. The sign-off run of b8720e2, with the m
 took 46 minutes and 20,233 s of CPU; calibrate took 812 to 910 s a corner and each offset sample
 136 to 219 s. The same work on a clean clone of 39e3a3d gave the same figures in 28 minutes and
 12,041 s, with calibrate at 453 to 472 s a corner and offset samples at 94 to 110 s, so the
-machine's speed varies by about a factor of two between runs.
+machine's speed varies by about a factor of two between runs. The clean-clone run of 67b26b8
+(binary groups as unit copies, the null transient, the preamplifier's bias from the mean) took 32.7
+minutes and 13,661 s, with two closure runs beside it at the lowest priority; calibrate took 455 to
+509 s a corner and each offset sample 96 to 137 s plus 16 to 24 s for its null transient. The offset
+rows (63 transients) take about 8,000 s of the 13,661 s, so the 12,000 s cannot be met while each
+sample needs about 27 tone periods at trtol 1 (entry on the looser step control above).
 
 ## Binary groups as their unit's copies
 
