@@ -101,7 +101,10 @@ error in KLayout or Magic, LVS matched by netgen, and Q of the core alone betwee
 ranges that once missed a row, and ended SIGNOFF PASS. The corner closure (`make crossings`,
 `make calibrate-mismatch`, `make sound-case`, `make convergence`) is recorded in the Corner
 closure, and the analogbandchannel datasheet holds the curves and the electrical characteristics;
-both are under `doc/`.
+both are under `doc/`. On 67b26b8 `make calibrate-mismatch` calibrated all 60 samples within
+-0.22 to +1.90 % without a repeat, and `make convergence` (its offsets rerun after a wall-clock
+time-out) found every calibrate and offset figure at the CI numerics within its tolerance of the
+reference, the calibrations to the printed digit.
 
 The `.ci/run` of 67b26b8 took 32.7 minutes on 8 cores and 13,661 s of CPU (13,165 s user and
 496 s system, printed by `.ci/run`), against an aim of 30 minutes and 12,000 s. Two closure runs

@@ -37,16 +37,106 @@ row stability_high_supply_cold of `signoff/crossing.toml`, which CI runs.
 
 ## Calibration in mismatch
 
-The records below were made with the comparator, trim and logic of e50eaaf, before the
-preamplifier, the finer trim and the new strobe timing. `make calibrate-mismatch` has not been run
-on the present circuit; at 812 to 910 s of transient CPU a sample at the CI numerics (sign-off run
-of b8720e2) its 60 samples need about 15 CPU-hours, and they stand in `signoff/pending`.
-
 `make calibrate-mismatch` runs calibrate with the 30 fixed-seed samples of the row fc_cal_mismatch
-at slow_cold and fast_hot. The whole circuit starts from a VDD ramp with its logic in d_cosim, the
-filter core is its extracted layout and the other blocks are schematics, and the .ac of the
-setting found runs on the same chip (the same cells in the same order). Each sample takes about
-35 minutes of CPU. The tables were printed by `benches/summarise.py` from the run folders.
+at slow_cold and fast_hot, side by side (4 cores each). The whole circuit starts from a VDD ramp
+with its logic in d_cosim, the filter core is its extracted layout and the other blocks are
+schematics, and the .ac of the setting found runs on the same chip (the same cells in the same
+order). The tables were printed by `benches/summarise.py` from the run folders.
+
+### On the circuit of 67b26b8
+
+`make calibrate-mismatch` on commit 67b26b8 (binary groups as their unit's copies, the
+preamplifier's bias from the mean alone, trtol 1), 2026-12-21, 23:30 to 01:38, the first hour beside
+the clean-clone CI at the lowest scheduling priority. All 60 samples set fc within -0.22 to +1.90 %
+of 4.096 kHz at slow_cold (codes 13 to 26) and +0.67 to +1.77 % at fast_hot (codes 27 to 42),
+none with a repeat, and DONE rose at 39.627 ms in each. The runs without mismatch gave +1.02 % at slow_cold and +0.71 % at fast_hot, as
+in CI. The peak IENV from DONE to DONE + 10 ms stayed within 0.026 nA at slow_cold and 0.117 nA at
+fast_hot (rows 0.0783 and 0.1743 nA), and the trim stood at 24 to 32 and at 16 to 43 when the
+search began. Each sample took 477 to 3,084 s of transient CPU, the longest while CI shared the
+machine. The target itself ended with an error before its summaries, because a signoff sim run exited
+non-zero; the only rows either run printed as missed were rows that `--corner` had moved to a
+corner not theirs (ienv_after_done_slow at fast_hot, power_stretch). The summaries were printed
+with the recipe's own commands, and the recipe now waits for both runs and lets the summaries,
+which fail on a sample without a figure, judge them.
+
+At slow_cold:
+
+| Sample | fc_err_pct | code | half | repeats | t_done_ms | Status |
+|---|---|---|---|---|---|---|
+| 1 | 1.0364 | 18 | 1 | 0 | 39.6271 | met |
+| 2 | 0.5729 | 21 | 1 | 0 | 39.6271 | met |
+| 3 | 1.1172 | 19 | 1 | 0 | 39.6271 | met |
+| 4 | 0.8677 | 16 | 1 | 0 | 39.6271 | met |
+| 5 | 0.8584 | 22 | 0 | 0 | 39.6271 | met |
+| 6 | 1.4509 | 19 | 1 | 0 | 39.6271 | met |
+| 7 | 0.5155 | 21 | 1 | 0 | 39.6271 | met |
+| 8 | 1.2888 | 26 | 1 | 0 | 39.6271 | met |
+| 9 | 0.5403 | 24 | 0 | 0 | 39.6271 | met |
+| 10 | -0.0857 | 19 | 1 | 0 | 39.6271 | met |
+| 11 | 0.3729 | 23 | 1 | 0 | 39.6271 | met |
+| 12 | -0.1701 | 19 | 1 | 0 | 39.6271 | met |
+| 13 | 0.0084 | 18 | 1 | 0 | 39.6271 | met |
+| 14 | -0.2081 | 18 | 1 | 0 | 39.6271 | met |
+| 15 | 0.9439 | 20 | 1 | 0 | 39.6271 | met |
+| 16 | 0.6758 | 21 | 1 | 0 | 39.6271 | met |
+| 17 | 0.9851 | 17 | 0 | 0 | 39.6271 | met |
+| 18 | 1.676 | 21 | 1 | 0 | 39.6271 | met |
+| 19 | 0.827 | 20 | 1 | 0 | 39.6271 | met |
+| 20 | 0.4508 | 17 | 1 | 0 | 39.6271 | met |
+| 21 | 0.3913 | 20 | 1 | 0 | 39.6271 | met |
+| 22 | 1.4513 | 25 | 1 | 0 | 39.6271 | met |
+| 23 | -0.0202 | 25 | 1 | 0 | 39.6271 | met |
+| 24 | 0.2358 | 23 | 1 | 0 | 39.6271 | met |
+| 25 | 0.7038 | 19 | 0 | 0 | 39.6271 | met |
+| 26 | 1.8991 | 13 | 1 | 0 | 39.6271 | met |
+| 27 | -0.2169 | 16 | 1 | 0 | 39.6271 | met |
+| 28 | 0.6775 | 17 | 1 | 0 | 39.6271 | met |
+| 29 | 1.03 | 19 | 1 | 0 | 39.6271 | met |
+| 30 | 1.0009 | 21 | 1 | 0 | 39.6271 | met |
+
+0 of 30 samples missed
+
+At fast_hot:
+
+| Sample | fc_err_pct | code | half | repeats | t_done_ms | Status |
+|---|---|---|---|---|---|---|
+| 1 | 1.3419 | 33 | 1 | 0 | 39.6271 | met |
+| 2 | 1.3396 | 37 | 1 | 0 | 39.6271 | met |
+| 3 | 0.7236 | 34 | 1 | 0 | 39.6271 | met |
+| 4 | 1.0346 | 31 | 1 | 0 | 39.6271 | met |
+| 5 | 0.7935 | 37 | 1 | 0 | 39.6271 | met |
+| 6 | 1.578 | 34 | 1 | 0 | 39.6271 | met |
+| 7 | 1.6813 | 37 | 1 | 0 | 39.6271 | met |
+| 8 | 1.0919 | 42 | 1 | 0 | 39.6271 | met |
+| 9 | 0.8281 | 40 | 0 | 0 | 39.6271 | met |
+| 10 | 1.5388 | 35 | 1 | 0 | 39.6271 | met |
+| 11 | 1.3521 | 39 | 1 | 0 | 39.6271 | met |
+| 12 | 1.1441 | 35 | 1 | 0 | 39.6271 | met |
+| 13 | 1.3932 | 34 | 1 | 0 | 39.6271 | met |
+| 14 | 1.3708 | 34 | 1 | 0 | 39.6271 | met |
+| 15 | 1.0642 | 35 | 1 | 0 | 39.6271 | met |
+| 16 | 1.7662 | 37 | 1 | 0 | 39.6271 | met |
+| 17 | 1.2793 | 32 | 1 | 0 | 39.6271 | met |
+| 18 | 1.2741 | 36 | 1 | 0 | 39.6271 | met |
+| 19 | 1.6069 | 36 | 1 | 0 | 39.6271 | met |
+| 20 | 0.7448 | 32 | 1 | 0 | 39.6271 | met |
+| 21 | 0.6706 | 35 | 1 | 0 | 39.6271 | met |
+| 22 | 1.5863 | 41 | 1 | 0 | 39.6271 | met |
+| 23 | 0.7118 | 41 | 1 | 0 | 39.6271 | met |
+| 24 | 0.9227 | 39 | 1 | 0 | 39.6271 | met |
+| 25 | 1.043 | 34 | 1 | 0 | 39.6271 | met |
+| 26 | 1.533 | 27 | 1 | 0 | 39.6271 | met |
+| 27 | 1.6673 | 32 | 1 | 0 | 39.6271 | met |
+| 28 | 1.1609 | 32 | 1 | 0 | 39.6271 | met |
+| 29 | 1.2454 | 34 | 1 | 0 | 39.6271 | met |
+| 30 | 0.8054 | 36 | 1 | 0 | 39.6271 | met |
+
+0 of 30 samples missed
+
+### Earlier record, comparator and logic of e50eaaf
+
+The records below were made with the comparator, trim and logic of e50eaaf, before the
+preamplifier, the finer trim and the new strobe timing, at about 35 minutes of CPU a sample.
 
 At slow_cold, all 30 samples: `signoff sim closure/channel.toml calibrate --corner slow_cold
 --samples 30 -j 8` on a clone of commit e50eaaf (the failure rule of design review D1 and D2),
@@ -97,7 +187,7 @@ corner.
 At fast_hot only samples 1 to 7 were run: the first eight runs (the chip without mismatch and
 samples 1 to 7) of `signoff sim closure/channel.toml calibrate --corner fast_hot --samples 30 -j 8`
 on the same clone of e50eaaf, 2026-12-21, 12:18 to 12:58, which was then stopped for lack of time.
-Samples 8 to 30 were not run, and stand in `signoff/pending`. The figures were read from each
+Samples 8 to 30 were not run on that circuit. The figures were read from each
 sample's command.log.
 
 | Sample | fc_err_pct | code | half | repeats | t_done_ms | IENV after DONE (nA) | Status |
@@ -128,12 +218,39 @@ apply to this run.
 
 ## Convergence
 
-`make convergence` runs calibrate and offset at the CI numerics and at the reference (reltol 1e-4,
-0.2 us steps, trtol 1) on the same chips, at tt and on mismatch samples 1 and 2 at slow_cold, and
-compares them with `benches/convergence.py`: the setting within half a code, fc within 0.3 % and
-offset_pct within one trim unit. It has not been run to the end. The runs that were made, on
-copies of the offset deck of that bench (design notes, Decisions set by the simulator's relative
-tolerance), gave at tt 1.389 % at the reference against 1.358 % at reltol 1e-4 and trtol 1, and
-for fast_hot sample 2 1.64 % at trtol 1 against 6.47 % at trtol 7. The reference calibrate at tt
-and the slow_cold samples were stopped unfinished so that CI had the machine, and they stand in
-`signoff/pending`.
+`make convergence` runs calibrate and offset at the CI numerics (reltol 1e-4, trtol 1, 2 us steps)
+and at the reference (reltol 1e-4, trtol 1, 0.2 us steps) on the same chips, at tt and on mismatch
+samples 1 and 2 at slow_cold (signoff takes no single sample, and the run without mismatch comes
+with them), and compares them with `benches/convergence.py`: the setting within half a code, fc
+within 0.3 % and offset_pct within one trim unit (0.74 % of the mean).
+
+It ran on commit 67b26b8 on 2026-12-21 from 23:30, beside the clean-clone CI at the lowest
+scheduling priority. Its calibrate runs ended; every offset run except the two without mismatch at
+slow_cold stopped in its null transient at the bench's 10-minute wall-clock limit while CI held
+the cores (design notes, Wall-clock limits under a starved machine), so the target itself exited
+with an error. The offsets were rerun after CI with the commands of the target, into their own
+folders (`ABC_NUMERICS=ci` and `reference`, `signoff sim closure/channel.toml offset --corner tt
+--samples 0` and `--corner slow_cold --samples 2`, build/closure/offset_rerun_*), and
+`benches/convergence.py` compared the calibrate folders of the target and the offset folders of the
+rerun, each pair by itself. Its tables:
+
+| Bench | Where | Figure | CI | Reference | Difference | Tolerance | Converged |
+|---|---|---|---|---|---|---|---|
+| calibrate | tt | setting | 24.5 | 24.5 | +0 | 0.5 | yes |
+| calibrate | tt | fc_hz | 4121.15 | 4121.15 | +0 | 0.003 | yes |
+| calibrate | slow_cold | setting | 20.5 | 20.5 | +0 | 0.5 | yes |
+| calibrate | slow_cold | fc_hz | 4137.64 | 4137.64 | +0 | 0.003 | yes |
+| calibrate | slow_cold_sample_1 | setting | 18.5 | 18.5 | +0 | 0.5 | yes |
+| calibrate | slow_cold_sample_1 | fc_hz | 4138.45 | 4138.45 | +0 | 0.003 | yes |
+| calibrate | slow_cold_sample_2 | setting | 21.5 | 21.5 | +0 | 0.5 | yes |
+| calibrate | slow_cold_sample_2 | fc_hz | 4119.47 | 4119.47 | +0 | 0.003 | yes |
+| offset | tt | offset_pct | 0.6172 | 0.6368 | -0.0196 | 0.7353 | yes |
+| offset | slow_cold | offset_pct | 1.0742 | 1.0861 | -0.0119 | 0.7353 | yes |
+| offset | slow_cold_sample_1 | offset_pct | 0.1297 | 0.095 | +0.0347 | 0.7353 | yes |
+| offset | slow_cold_sample_2 | offset_pct | 0.4625 | 0.4703 | -0.0078 | 0.7353 | yes |
+
+Every figure converged: the calibrations made the same decisions at both numerics and end at the
+same setting and the same fc to the printed digit, and the offsets differ by at most 0.035 % of the
+mean. The reference took 1,502 to 2,992 s of transient CPU a calibrate and 216 to 235 s an offset
+transient; the CPU times of these runs are inflated by the runs sharing the machine (the CI
+numerics' calibrates took 550 to 2,484 s in the same runs against 455 to 509 s in CI itself).

@@ -111,7 +111,7 @@ fixed-seed samples.
 | Temperature | | 0 | 27 | 70 | C | |
 | IREF | sunk, source resistance at least 10 GOhm | | 50 | | nA | |
 | Calibrated fc error from 4.096 kHz | every corner | 0.61 | 0.61 | 1.02 | % | extracted core |
-| Calibrated fc error, mismatch | samples 1 to 30 at slow_cold, 1 to 7 at fast_hot (comparator and logic of e50eaaf, not rerun on this version) | -1.15 | | 0.52 | % | extracted core, `make calibrate-mismatch`, Corner closure, Calibration in mismatch |
+| Calibrated fc error, mismatch | 30 samples at slow_cold and 30 at fast_hot | -0.22 | | 1.90 | % | extracted core, `make calibrate-mismatch` on 67b26b8, Corner closure, Calibration in mismatch |
 | Calibration time, RST_N release to DONE | no repeat | | 39.13 | 86.0 | ms | logic; max with two repeats |
 | fc per DAC unit, fc_unit | tt | | 70.6 | | Hz | model bench fit |
 | DAC base, N_base | tt | | 34.6 | | units | model bench fit |

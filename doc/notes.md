@@ -685,11 +685,12 @@ read 7.2 % and fast_hot sample 24 read 4.2 % (runs off_slow_n and off_hot_n, 202
 one strobe that read the wrong way 5 to 7 % from its threshold; the deck of sample 24 rerun with the
 StrongARM's nodes saved showed one step of 4.4 ns over the whole integration, from clk at 0.2 V to
 p and q below 1 V, where the strobes before it took 15 to 25 steps. At trtol 3 slow_cold sample 12
-read 6.6 % the same way (run off_slow_n3, 35 samples done). clk's pull-up at 0.42/16 in place of
+read 6.6 %, from one strobe read the wrong way 6 % from its threshold (run off_slow_n3, 35 samples
+done; its steps were not traced). clk's pull-up at 0.42/16 in place of
 0.42/4 spread the integration over about 30 ns and mended these three decks at trtol 7, but the
 comparator bench at fast_hot then read all 8 of its resolve strobes the wrong way, the step control
 stepping 10.6 ns across the slower integration. A maximum step of 5 us in place of 2 us changed
-decisions from the eighth strobe on in two slow_cold samples. The clocked benches stay at trtol 1
+decisions in two slow_cold samples, from the 8th strobe on in one and the 40th in the other. The clocked benches stay at trtol 1
 and a maximum step of 2 us, with the pull-up at 0.42/4.
 
 ## Reference moving with the band at fast_hot
@@ -708,3 +709,13 @@ into a node of 0.6 uS. Both bias copies now take the mean's gate, with a dummy o
 band_b for equal input capacitance: the same deck gave 17 mV of common-source swing and 0.73 mV
 peak to peak on the mean node. The ripple bench measures the mean copy's current, not the mean
 node, which is why it did not show this.
+
+## Wall-clock limits under a starved machine
+
+`make convergence` and `make calibrate-mismatch` ran beside the clean-clone CI at the lowest
+scheduling priority (2026-12-21). Every offset run of the convergence record that started while CI
+held the cores stopped in its null transient at the bench's own limit of 10 minutes of wall time,
+a transient that takes 16 to 24 s of CPU: the limit counts seconds, not work, and a process that
+gets no CPU reaches it all the same. The offsets were rerun with the same commands at normal
+priority once CI had ended (Corner closure, Convergence). The limits of the benches' ngspice runs
+stay as a guard against a run that hangs; a starved run fails them, and is rerun, never passed.
