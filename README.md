@@ -113,8 +113,12 @@ which took little of its CPU but some of its wall time. In that run calibrate to
 transient CPU a corner, within its budget of 600 s, and each offset sample 96 to 137 s, plus 16 to
 24 s for its short transient with the probe off, against 60 s. The clocked benches run at reltol
 1e-4 and trtol 1: at looser settings the step control sometimes took the StrongARM's whole
-integration in one step and a strobe read the wrong way (design notes). The overrun stands in
-`signoff/pending`.
+integration in one step and a strobe read the wrong way (design notes). A second `.ci/run` on a
+clean clone of cdc88af (documents, the pending list and the two closure recipes after 67b26b8),
+alone on the machine, gave every figure above to its last digit and took 38.2 minutes and 16,688 s
+of CPU (16,135 s user, 553 s system), with calibrate at 573 to 623 s a corner and offset transients
+of 104 to 170 s, so the machine's speed still varies by about a third between runs. The overrun
+stands in `signoff/pending`.
 
 ## Use
 
