@@ -3,9 +3,18 @@ COSIM_LIB := $(COSIM_DIR)/abc_calibration_cosim.so
 COSIM_OFFSET_DIR := build/cosim_offset
 COSIM_OFFSET_LIB := $(COSIM_OFFSET_DIR)/abc_calibration_cosim.so
 COSIM_SOURCES := rtl/abc_calibration_cosim.sv rtl/abc_calibration.sv rtl/abc_reset_sync.sv rtl/abc_clock_gate.sv
+COSIM_BANK_DIR := build/cosim_bank
+COSIM_BANK_LIB := $(COSIM_BANK_DIR)/abc_bank_calibration_cosim.so
+COSIM_BANK_SOURCES := rtl/abc_bank_calibration_cosim.sv rtl/abc_calibration.sv rtl/abc_reset_sync.sv rtl/abc_clock_gate.sv
+COSIM_B_DIR := build/cosim_b
+COSIM_B_LIB := $(COSIM_B_DIR)/abc_calibration_cosim.so
+COSIM_B_OFFSET_DIR := build/cosim_b_offset
+COSIM_B_OFFSET_LIB := $(COSIM_B_OFFSET_DIR)/abc_calibration_cosim.so
 VENV := build/venv
 CONFIG := signoff/channel.toml
 CLOSURE := closure/channel.toml
+BANK_CLOSURE := closure/bank.toml
+BANK_B_BENCHES := ac_b reach_b dr_b envelope_b loops_b ripple_b model_b silence_b release_b offset_b
 MISMATCH_CORNERS := slow_cold fast_hot
 CROSSING_CORNERS := fast_hot_low_supply slow_cold_high_supply slow_hot_high_mim fast_cold_low_mim
 CROSSING_BENCHES := reach loops silence offset
@@ -18,7 +27,7 @@ CLOSURE_JOBS := 4
 # the benches and tests run on the project's own python, which every target below finds first
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv cosim layout test check channel signoff sound-case sound-case-analytic calibrate-mismatch crossings convergence clean flow
+.PHONY: all venv cosim cosim-bank layout test check channel signoff sound-case sound-case-analytic calibrate-mismatch crossings convergence bank-calibrate bank-benches clean flow
 
 all: cosim
 
@@ -29,6 +38,9 @@ $(VENV)/bin/pytest:
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check numpy pytest
 
 cosim: $(COSIM_LIB) $(COSIM_OFFSET_LIB)
+
+# the bank's logic and channel B's, for the runs of closure/bank.toml
+cosim-bank: $(COSIM_BANK_LIB) $(COSIM_B_LIB) $(COSIM_B_OFFSET_LIB)
 
 # vlnggen names its output after a .v source only, so with .sv sources it writes a bare .so
 $(COSIM_LIB): $(COSIM_SOURCES)
@@ -43,6 +55,26 @@ $(COSIM_OFFSET_LIB): $(COSIM_SOURCES)
 	mkdir -p $(COSIM_OFFSET_DIR)
 	cd $(COSIM_OFFSET_DIR) && ngspice vlnggen -- --top-module abc_calibration_cosim -GTRIM_START=1 $(addprefix ../../,$(COSIM_SOURCES))
 	mv $(COSIM_OFFSET_DIR)/.so $@
+
+# the bank's logic, channel A then channel B
+$(COSIM_BANK_LIB): $(COSIM_BANK_SOURCES)
+	rm -rf $(COSIM_BANK_DIR)
+	mkdir -p $(COSIM_BANK_DIR)
+	cd $(COSIM_BANK_DIR) && ngspice vlnggen -- --top-module abc_bank_calibration_cosim $(addprefix ../../,$(COSIM_BANK_SOURCES))
+	mv $(COSIM_BANK_DIR)/.so $@
+
+# the single channel's logic with channel B's tone of 16 clocks, for the benches of channel B alone
+$(COSIM_B_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_B_DIR)
+	mkdir -p $(COSIM_B_DIR)
+	cd $(COSIM_B_DIR) && ngspice vlnggen -- --top-module abc_calibration_cosim -GTONE_CLOCKS=16 $(addprefix ../../,$(COSIM_SOURCES))
+	mv $(COSIM_B_DIR)/.so $@
+
+$(COSIM_B_OFFSET_LIB): $(COSIM_SOURCES)
+	rm -rf $(COSIM_B_OFFSET_DIR)
+	mkdir -p $(COSIM_B_OFFSET_DIR)
+	cd $(COSIM_B_OFFSET_DIR) && ngspice vlnggen -- --top-module abc_calibration_cosim -GTONE_CLOCKS=16 -GTRIM_START=1 $(addprefix ../../,$(COSIM_SOURCES))
+	mv $(COSIM_B_OFFSET_DIR)/.so $@
 
 # the drawn filter core, about a second; always rebuilt, so a patched script takes effect
 layout:
@@ -103,6 +135,22 @@ convergence: venv cosim layout
 	for corner in tt slow_cold; do \
 	  python3 benches/convergence.py build/closure/convergence_$${corner}_ci build/closure/convergence_$${corner}_reference | tee build/closure/convergence_$$corner.md; \
 	done
+
+# outside CI: the whole bank's calibrate at tt, about 2,200 s of cpu, and the supply current of
+# every block after DONE
+bank-calibrate: cosim-bank layout
+	mkdir -p build/closure
+	signoff sim $(BANK_CLOSURE) calibrate blocks --corner tt --samples 0 -j 2 --out build/closure/bank_tt | tee build/closure/bank_tt.log
+
+# outside CI: every bench of channel B at every corner, its mismatch rows with 30 samples, about
+# 14,000 s of cpu
+bank-benches: venv cosim-bank layout
+	mkdir -p build/closure
+	signoff sim $(BANK_CLOSURE) $(BANK_B_BENCHES) --corner tt --samples 0 -j 2 --out build/closure/bank_b_tt > build/closure/bank_b_tt.log 2>&1 & \
+	for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim $(BANK_CLOSURE) $(BANK_B_BENCHES) --corner $$corner -j 3 --out build/closure/bank_b_$$corner > build/closure/bank_b_$$corner.log 2>&1 & \
+	done; wait
+	cat build/closure/bank_b_*.log
 
 # everything from source, the tests, then every configuration in signoff/ and what stays open
 check: venv cosim layout test sound-case-analytic

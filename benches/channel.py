@@ -1,12 +1,14 @@
-"""Bench circuits around abc_channel, shared by the command benches."""
+"""Bench circuits around the selected channel top, shared by the command benches."""
 
 import os
 import re
 import subprocess
 from pathlib import Path
 
+from selection import SELECTED
+
 ROOT = Path(__file__).resolve().parent.parent
-TARGET_HZ = 4096.0
+TARGET_HZ = SELECTED.target_hz
 IENV_LOAD_OHM = 10e6
 CELLS = ["abc_bias", "abc_input", "abc_dac", "abc_filter_core", "abc_filter_output", "abc_envelope", "abc_comparator"]
 PINS = "vdd vss mic iref ienv code0 code1 code2 code3 code4 code5 half tone strobe cal_en hold cmp trim0 trim1 trim2 trim3 trim4 trim5"
@@ -23,7 +25,7 @@ def includes():
     if not header or not netlist:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this bench through signoff")
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/abc_filter.spice"}"',
-            f'.include "{ROOT / "spice/abc_channel.spice"}"']
+            f'.include "{ROOT / "spice" / (SELECTED.top + ".spice")}"']
 
 
 def surroundings(vdd_source="{vdd}", mic_source="dc 0 ac 1"):
@@ -53,9 +55,9 @@ def fixed_controls(code, half=0, tone=0, strobe=0, cal_en=0, hold=0, trim=32):
     return lines
 
 
-LOGIC_LIBRARY = ROOT / "build/cosim/abc_calibration_cosim.so"
+LOGIC_LIBRARY = ROOT / SELECTED.logic / "abc_calibration_cosim.so"
 # the same logic with its trim started after one settle period, for benches that start settled
-OFFSET_LOGIC_LIBRARY = ROOT / "build/cosim_offset/abc_calibration_cosim.so"
+OFFSET_LOGIC_LIBRARY = ROOT / SELECTED.offset_logic / "abc_calibration_cosim.so"
 
 
 def link_logic(library=LOGIC_LIBRARY):
@@ -98,7 +100,7 @@ def logic_cells(buffered):
 
 
 def channel_instance():
-    return [f"xchan {PINS.replace('vss', '0')} abc_channel"]
+    return [f"xchan {PINS.replace('vss', '0')} {SELECTED.top}"]
 
 
 def execute(path, minutes):
@@ -222,7 +224,11 @@ MEAN_CURRENT = "@m.xchan.xenvelope.xcore.xmy1c.msky130_fd_pr__pfet_01v8[id]"
 MEAN_LOAD_CURRENT = "@m.xchan.xcomparator.xlm.msky130_fd_pr__nfet_01v8[id]"
 
 
-def tone_run(name, code, frequency, pieces, stop, step="0.5u", save=(BAND_A_CURRENT,)):
+# the same number of steps in a tone period for every channel
+TONE_STEP = f"{0.5 * SELECTED.scale:g}u"
+
+
+def tone_run(name, code, frequency, pieces, stop, step=TONE_STEP, save=(BAND_A_CURRENT,)):
     """Transient from the quiet operating point with a tone at MIC; pieces are (start time, amplitude)."""
     import measure
     points = ["0 0"]

@@ -6,15 +6,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
+import timing
+from selection import SELECTED
 
-BEFORE = 4e-3
-AFTER = 6e-3
+# the step's windows and the tone's run before cal_en falls last as many tone periods in every channel
+SCALE = SELECTED.scale
+BEFORE = 4e-3 * SCALE
+AFTER = 6e-3 * SCALE
 LOAD_OHM = channel.IENV_LOAD_OHM
 
-# end of calibration: tone and comparator loads on, then cal_en falls and hold follows 32 tone periods later
-TONE_HZ = 32768.0 / 8
-TONE_ON = 10e-3
-HOLD_AFTER = 32 / TONE_HZ
+# end of calibration: tone and comparator loads on, then cal_en falls and hold follows after the hold phase
+TONE_HZ = timing.CLOCK_HZ / timing.TONE_CLOCKS
+TONE_ON = 10e-3 * SCALE
+HOLD_AFTER = timing.HOLD_PERIODS * timing.PERIOD
 WATCH = 10e-3
 EDGE = 2e-9
 
@@ -66,7 +70,7 @@ def main():
     low = amplitude * 10 ** (-30 / 20)
     high = amplitude * 10 ** (-10 / 20)
     pieces = [(0, low), (BEFORE, low), (BEFORE + 1e-7, high)]
-    data = channel.tone_run("envelope_step", code, fc, pieces, BEFORE + AFTER, step="2u", save=("v(ienv)",))
+    data = channel.tone_run("envelope_step", code, fc, pieces, BEFORE + AFTER, step=f"{2 * SCALE}u", save=("v(ienv)",))
     current = data["v(ienv)"] / LOAD_OHM
     rise = measure.t90(data["time"], current, BEFORE, (BEFORE + AFTER - 1e-3, BEFORE + AFTER))
     print(f"t90_ms = {rise * 1e3:.4f}")

@@ -1,5 +1,7 @@
 """The loops decks: every local loop opened by a Tian probe, one deck for each operating point."""
 
+from selection import SELECTED
+
 # name, node on the probe's driven side, node on its other side
 LOOPS = [("filter1", "d1", "g1"), ("filter2", "d2", "g2"), ("mean", "loop_out", "loop_in"),
          ("balance", "trim_out", "trim_in"), ("peak", "peak", "follow")]
@@ -38,6 +40,20 @@ xenvelope vdd 0 band_a ib_envelope hold mean ienv loop_out loop_in trim_out trim
 xcomparator vdd 0 band_b mean strobe cal_en 0 0 0 0 0 vdd cmp abc_comparator
 """
 
+# abc_envelope and abc_filter only close their cores' loops, so the leaves inside them take the
+# parameters that the top gives the wrapper
+WRAPPED = {"abc_envelope_core": "abc_envelope", "abc_filter_output": "abc_filter"}
+
+
+def body():
+    """The channel's leaves, each with the parameters that the selected top passes to it."""
+    lines = []
+    for line in BODY.rstrip("\n").split("\n"):
+        cell = line.split()[-1] if line.startswith("x") else None
+        extra = SELECTED.leaf_parameters.get(WRAPPED.get(cell, cell))
+        lines.append(f"{line} {extra}" if extra else line)
+    return lines
+
 
 def deck(point):
     """Deck lines after the includes, up to .endc, for one operating point."""
@@ -50,7 +66,7 @@ def deck(point):
     for pin in ("half", "tone", "strobe", "cal_en", "hold"):
         lines.append(f"x{pin}_buf 0 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2")
     lines.append("xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1")
-    lines += BODY.rstrip("\n").split("\n")
+    lines += body()
     lines.append("")
     lines.append("* probes")
     for loop, driven, other in LOOPS:

@@ -349,8 +349,9 @@ def quadrature_ripple(time, current, tone, vdd, periods=4, clock=timing.TCLK):
         raise ValueError("the record's vectors are too short or of unequal length")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(current)) or not np.all(np.isfinite(tone)):
         raise ValueError("the record holds a non-finite value")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("the record's time does not rise")
+    # ngspice writes a time point twice where an event meets a breakpoint, so only a falling time is refused
+    if np.any(np.diff(time) < 0):
+        raise ValueError("the record's time falls")
     if periods < 1:
         raise ValueError(f"at least one period must be measured, not {periods}")
 

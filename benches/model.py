@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
 import model_fit
+from selection import SELECTED
 
 ROOT = channel.ROOT
 MODEL = ROOT / "model/abc_channel_model.sv"
@@ -18,21 +19,24 @@ FIT_CODES = (0, 21, 42, 63)
 TONE_SINK = "@m.xchan.xinput.xmtsb.msky130_fd_pr__nfet_01v8[id]"
 TONE_SOURCE = "@m.xchan.xinput.xmtqb.msky130_fd_pr__pfet_01v8[id]"
 
-# design figures of the comparator and the mean tracker, which no bench here simulates
+# every time below lasts as many tone periods in each channel
+SCALE = SELECTED.scale
+
+# design figures of the comparator and the mean tracker (fc / 37), which no bench here simulates
 TRIM_STEP = 0.0075
-MEAN_HZ = 110.0
+MEAN_HZ = 110.0 / SCALE
 
 # envelope step: tone on, then off, at the code of the comparison
 ENVELOPE_NA = 10.0
-TONE_ON = 0.5e-3
-TONE_OFF = 5.5e-3
-SETTLED = 1.5e-3
-ENVELOPE_END = 9.5e-3
+TONE_ON = 0.5e-3 * SCALE
+TONE_OFF = 5.5e-3 * SCALE
+SETTLED = 1.5e-3 * SCALE
+ENVELOPE_END = 9.5e-3 * SCALE
 
 # gain record of the model
 GAIN_NA = 1.0
-RECORD_START = 4e-3
-RECORD_END = 6e-3
+RECORD_START = 4e-3 * SCALE
+RECORD_END = 6e-3 * SCALE
 
 
 def sweep(code):
@@ -62,7 +66,7 @@ def envelope_record(code, fc):
     """IENV (A) of the transistors after the tone steps on and off."""
     amplitude = ENVELOPE_NA * 1e-9
     pieces = [(TONE_ON, 0.0), (TONE_ON + 1e-7, amplitude), (TONE_OFF, amplitude), (TONE_OFF + 1e-7, 0.0)]
-    data = channel.tone_run("model_envelope", code, fc, pieces, ENVELOPE_END, step="2u", save=("v(ienv)",))
+    data = channel.tone_run("model_envelope", code, fc, pieces, ENVELOPE_END, step=f"{2 * SCALE}u", save=("v(ienv)",))
     return data["time"], data["v(ienv)"] / channel.IENV_LOAD_OHM
 
 

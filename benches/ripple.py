@@ -7,7 +7,8 @@ starts from the operating point with the tone low. The reference is the current 
 comparator's diode load on the mean node, which follows the node's voltage as the comparison sees
 it; the mean copy is the current out of the envelope's mean pin into that node, and the band
 current that of the filter's band_b output into its own load. All are read at the two strobe
-instants of every tone period, two and six clocks after the tone's rising edge.
+instants of every tone period, a quarter and three quarters of the period after the tone's
+rising edge.
 
 ripple_pct is the half difference of the reference between the early and the late strobe, over
 its average across the period, averaged over the last periods of the record; copy_ripple_pct is
@@ -26,11 +27,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel
 import measure
 import offset
+from selection import SELECTED
 from timing import PERIOD
 
 PROBE_CODE = 32
 TONE_START = 0.1e-3
-SETTLE = 1.5e-3
+SETTLE = 1.5e-3 * SELECTED.scale
 MEASURED_PERIODS = 4
 BAND_B_CURRENT = "@m.xchan.xfilter.xoutput.xmxb.msky130_fd_pr__pfet_01v8[id]"
 

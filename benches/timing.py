@@ -2,11 +2,13 @@
 
 import math
 
+from selection import SELECTED
+
 CLOCK_HZ = 32768
 TCLK = 1 / CLOCK_HZ
-TONE_CLOCKS = 8
+TONE_CLOCKS = SELECTED.tone_clocks
 PERIOD = TONE_CLOCKS * TCLK
-STROBE_CLOCKS = (2, 6)
+STROBE_CLOCKS = SELECTED.strobe_clocks
 SYNCHRONISER_CLOCKS = 2
 
 # reset release of each bench

@@ -1,31 +1,50 @@
 module abc_calibration #(
+  // 1 for the single channel, 2 for the bank of channel A and then channel B
+  parameter int CHANNELS = 1,
+  // clocks of the single channel's tone period; 16 gives it channel B's timing
+  parameter int TONE_CLOCKS = 8,
   // settle periods before the reference trim starts, so that it meets a settled mean
-  parameter int TRIM_START = 16
+  parameter int TRIM_START = 16,
+  // periods in which channel B's trim centres before its search
+  parameter int B_TRIM_PERIODS = 0
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       cmp,
-  output logic [5:0] code,
-  output logic       half,
-  output logic       done,
-  output logic       tone,
-  output logic       strobe,
-  output logic       cal_en,
-  output logic       hold,
-  output logic [5:0] trim
+  input  logic                  clk,
+  input  logic                  rst_n,
+  // the bank widens these ports with channel B in the upper bits, and cal_en to {B's comparator,
+  // A's comparator, tone pair}, so that the single channel keeps the port list that its benches
+  // connect by name
+  input  logic [CHANNELS-1:0]   cmp,
+  output logic [6*CHANNELS-1:0] code,
+  output logic [CHANNELS-1:0]   half,
+  output logic                  done,
+  output logic                  tone,
+  output logic                  strobe,
+  output logic [2*CHANNELS-2:0] cal_en,
+  output logic                  hold,
+  output logic [5:0]            trim
 );
 
+  if (!(CHANNELS == 1 && (TONE_CLOCKS == 8 || TONE_CLOCKS == 16)) && !(CHANNELS == 2 && TONE_CLOCKS == 8)
+      || TRIM_START < 0 || TRIM_START > 31 || B_TRIM_PERIODS < 0 || B_TRIM_PERIODS > 32) begin : parameter_check
+    $fatal(1, "abc_calibration: unsupported CHANNELS, TONE_CLOCKS, TRIM_START or B_TRIM_PERIODS");
+  end
+
+  localparam int PHASE_BITS = (CHANNELS == 2 || TONE_CLOCKS == 16) ? 4 : 3;
+  localparam logic SLOW = (TONE_CLOCKS == 16);
   localparam logic [4:0] SETTLE_LAST = 5'd31;
+  localparam logic [4:0] B_TRIM_LAST = 5'(B_TRIM_PERIODS - 1);
   localparam logic [4:0] BIT_LAST = 5'd15;
   localparam logic [4:0] HOLD_LAST = 5'd31;
   localparam logic [2:0] VOTE_FIRST = 3'd2;
-  localparam logic [2:0] STROBE_PHASE = 3'd2;
-  localparam logic [2:0] STROBE_LATE_PHASE = 3'd6;
   localparam logic [5:0] TRIM_MID = 6'd32;
   localparam logic [1:0] RETRIES_MAX = 2'd2;
   localparam logic [1:0] RUN_LAST = 2'd3;
   localparam logic [4:0] TRIM_FIRST = TRIM_START[4:0];
   localparam logic [5:0] TRIAL_MSB = 6'b100000;
+  localparam logic [5:0] WINDOW_MSB = 6'b001000;
+  localparam logic [5:0] WINDOW_LAST = 6'd15;
+  localparam logic [5:0] WINDOW_BELOW = 6'd8;
+  localparam logic [5:0] WINDOW_TOP = 6'd48;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -36,7 +55,7 @@ module abc_calibration #(
   } state_t;
 
   state_t     state, state_next;
-  logic [2:0] phase, phase_next;
+  logic [PHASE_BITS-1:0] phase, phase_next;
   logic [4:0] periods, periods_next;
   logic [2:0] bit_index, bit_index_next;
   logic [1:0] retries, retries_next;
@@ -49,13 +68,22 @@ module abc_calibration #(
   logic       lowering, lowering_next;
   logic       strong_a, strong_a_next, strong_b, strong_b_next;
   logic       clamped, clamped_next;
-  logic [5:0] code_next;
-  logic       half_next, done_next, tone_next, strobe_next, cal_en_next, hold_next;
+  logic       done_next, tone_next, strobe_next, hold_next;
 
-  logic       failed;
-  logic       period_end, running, strobing, tracking, inverted, inverted_next, voting;
+  // channel registers, indexed 0 for A and 1 for B; the _a and _b suffixes above name the passes
+  logic       channel, channel_next;
+  logic       narrow, narrow_next;
+  logic [1:0][5:0] channel_code, channel_code_next;
+  logic [1:0] channel_half, channel_half_next;
+  logic [1:0] comparing, comparing_next;
+  logic       calibrating, calibrating_next;
+
+  logic       failed, switching, at_edge;
+  logic       period_end, reading, running, strobing, tracking, inverted, inverted_next, voting;
+  logic       slow, slow_next, comparison;
+  logic [3:0] phase_wide, phase_wide_next;
   logic [6:0] trim_step, trim_raised;
-  logic [5:0] decided_a, decided_b, final_code;
+  logic [5:0] decided_a, decided_b, final_code, window, window_next, trial_code;
   logic [6:0] difference, distance, setting;
   logic       final_half;
   logic [3:0] counted_a, counted_b, size_a, size_b;
@@ -77,12 +105,40 @@ module abc_calibration #(
     .gated_clk (gated_clk)
   );
 
+  // ports
+  if (CHANNELS == 2) begin : bank_ports
+    assign code = channel_code;
+    assign half = channel_half;
+    assign cal_en = {comparing, calibrating};
+  end else begin : channel_ports
+    assign code = channel_code[0];
+    assign half = channel_half[0];
+    assign cal_en = calibrating;
+  end
+
+  assign comparison = (CHANNELS == 2 && channel) ? cmp[CHANNELS-1] : cmp[0];
+
+  // B's window of 16 codes starts 8 codes below A's code, inside 0 to 63
+  function automatic logic [5:0] window_start(input logic [5:0] centre);
+    if (centre < WINDOW_BELOW)
+      return 6'd0;
+    if (centre > WINDOW_TOP + WINDOW_BELOW)
+      return WINDOW_TOP;
+    return centre - WINDOW_BELOW;
+  endfunction
+
   // passes a and b share each bit's 16 periods, 8 each, with the tone and the decision sense
   // inverted in b. Their order turns with every bit (a b, b a, a b) so that both passes read a
   // steady sound near the tone at almost the same time, and its beat cancels between them.
   function automatic logic pass_b(input logic second_slot, input logic odd_bit);
     return second_slot == odd_bit;
   endfunction
+
+  // tone period of 8 or 16 clocks
+  assign slow = (CHANNELS == 2) ? channel : SLOW;
+  assign phase_wide = 4'(phase);
+  assign period_end = phase_wide == (slow ? 4'd15 : 4'd7);
+  assign reading = phase_wide == (slow ? 4'd7 : 4'd3);
 
   assign inverted = (state == SEARCH) && pass_b(periods[3], bit_index[0]);
   assign voting = periods[2:0] >= VOTE_FIRST;
@@ -94,16 +150,26 @@ module abc_calibration #(
   assign decided_a = tally_a[3] ? trial_a : trial_a & ~(6'd1 << bit_index);
   assign decided_b = !tally_b[3] ? trial_b : trial_b & ~(6'd1 << bit_index);
 
+  // trials and decisions count from the window's start in B's round around A's code
+  assign window = narrow ? window_start(channel_code[0]) : 6'd0;
   assign difference = {1'b0, decided_a} - {1'b0, decided_b};
   assign distance = difference[6] ? -difference : difference;
-  assign setting = {1'b0, decided_a} + {1'b0, decided_b} + 7'd1;
+  assign setting = {window, 1'b0} + {1'b0, decided_a} + {1'b0, decided_b} + 7'd1;
   assign final_code = setting[6:1];
   assign final_half = setting[0];
+
+  // B's round around A's code is trusted only when no pass ends on an edge of its window, beyond
+  // which its target may lie, and both passes have a strong bit, which trials this close to the
+  // target need not give under a steady sound. Otherwise B falls back to a full 6-bit round,
+  // which takes one of its repeats, and ends at code 0 when no repeat is left. An edge at code 0
+  // or 63 is the range's own.
+  assign at_edge = narrow && (((decided_a == 6'd0 || decided_b == 6'd0) && window != 6'd0)
+                              || ((decided_a == WINDOW_LAST || decided_b == WINDOW_LAST) && window != WINDOW_TOP));
 
   // next state
   always_comb begin
     state_next = state;
-    phase_next = phase + 3'd1;
+    phase_next = period_end ? '0 : phase + 1'b1;
     periods_next = periods;
     bit_index_next = bit_index;
     retries_next = retries;
@@ -119,51 +185,58 @@ module abc_calibration #(
     strong_a_next = strong_a;
     strong_b_next = strong_b;
     clamped_next = clamped;
-    code_next = code;
-    half_next = half;
+    channel_next = channel;
+    narrow_next = narrow;
+    channel_code_next = channel_code;
+    channel_half_next = channel_half;
+    comparing_next = comparing;
+    calibrating_next = calibrating;
     done_next = done;
-    cal_en_next = cal_en;
     hold_next = hold;
 
-    period_end = (phase == 3'd7);
     failed = 1'b0;
+    switching = 1'b0;
     counted_a = tally_a;
     counted_b = tally_b;
     size_a = 4'd0;
     size_b = 4'd0;
 
     // a trim move that its rail cut short, kept for the bit in progress
-    tracking = (state == SETTLE && periods >= TRIM_FIRST) || (state == SEARCH);
-    trim_step = (lowering == cmp) ? 7'd1 << run : 7'd1;
+    tracking = (state == SETTLE && (channel || periods >= TRIM_FIRST)) || (state == SEARCH);
+    trim_step = (lowering == comparison) ? 7'd1 << run : 7'd1;
     trim_raised = {1'b0, trim} + trim_step;
-    clamping = tracking && period_end && early == cmp && (cmp ? trim_step > {1'b0, trim} : trim_raised[6]);
+    clamping = tracking && period_end && early == comparison
+               && (comparison ? trim_step > {1'b0, trim} : trim_raised[6]);
     if (clamping)
       clamped_next = 1'b1;
 
     case (state)
       IDLE: begin
         state_next = SETTLE;
-        phase_next = 3'd0;
+        phase_next = '0;
         trial_a_next = TRIAL_MSB;
         trial_b_next = TRIAL_MSB;
-        cal_en_next = 1'b1;
+        comparing_next = 2'b01;
+        calibrating_next = 1'b1;
         hold_next = 1'b1;
       end
 
+      // A's settle, or B's trim periods
       SETTLE:
         if (period_end) begin
           periods_next = periods + 5'd1;
-          if (periods == SETTLE_LAST) begin
+          if (periods == (channel ? B_TRIM_LAST : SETTLE_LAST)) begin
             state_next = SEARCH;
             periods_next = 5'd0;
-            bit_index_next = 3'd5;
+            if (!channel)
+              bit_index_next = 3'd5;
           end
         end
 
       SEARCH:
         if (period_end) begin
-          counted_a = (voting && early != cmp && !inverted) ? tally_a + vote : tally_a;
-          counted_b = (voting && early != cmp && inverted) ? tally_b + vote : tally_b;
+          counted_a = (voting && early != comparison && !inverted) ? tally_a + vote : tally_a;
+          counted_b = (voting && early != comparison && inverted) ? tally_b + vote : tally_b;
           tally_a_next = counted_a;
           tally_b_next = counted_b;
 
@@ -188,11 +261,19 @@ module abc_calibration #(
               trial_a_next = decided_a | (6'd1 << (bit_index - 3'd1));
               trial_b_next = decided_b | (6'd1 << (bit_index - 3'd1));
               bit_index_next = bit_index - 3'd1;
-            end else if (distance > 7'd2 && retries != RETRIES_MAX) begin
+            end else if (narrow && (at_edge || !strong_a_next || !strong_b_next) && retries != RETRIES_MAX) begin
               retries_next = retries + 2'd1;
+              narrow_next = 1'b0;
               bit_index_next = 3'd5;
               trial_a_next = TRIAL_MSB;
               trial_b_next = TRIAL_MSB;
+              strong_a_next = 1'b0;
+              strong_b_next = 1'b0;
+            end else if (distance > 7'd2 && retries != RETRIES_MAX) begin
+              retries_next = retries + 2'd1;
+              bit_index_next = narrow ? 3'd3 : 3'd5;
+              trial_a_next = narrow ? WINDOW_MSB : TRIAL_MSB;
+              trial_b_next = narrow ? WINDOW_MSB : TRIAL_MSB;
               strong_a_next = 1'b0;
               strong_b_next = 1'b0;
             end else begin
@@ -203,11 +284,27 @@ module abc_calibration #(
               // can sit on the zero crossing, and so is a trim that settled at a rail. Passes
               // that still differ after the last repeat are not a failure: a steady sound at the
               // tone pushes them apart by up to 8 codes, and their mean cancels it.
-              failed = !strong_a_next || !strong_b_next || clamped || clamping;
-              state_next = FINISH;
-              code_next = failed ? 6'd0 : final_code;
-              half_next = failed ? 1'b0 : final_half;
-              cal_en_next = 1'b0;
+              failed = !strong_a_next || !strong_b_next || clamped || clamping || at_edge;
+              channel_code_next[channel] = failed ? 6'd0 : final_code;
+              channel_half_next[channel] = failed ? 1'b0 : final_half;
+
+              if (CHANNELS == 2 && !channel) begin
+                state_next = (B_TRIM_PERIODS != 0) ? SETTLE : SEARCH;
+                switching = 1'b1;
+                channel_next = 1'b1;
+                narrow_next = 1'b1;
+                comparing_next = 2'b10;
+                retries_next = 2'd0;
+                bit_index_next = 3'd3;
+                trial_a_next = WINDOW_MSB;
+                trial_b_next = WINDOW_MSB;
+                strong_a_next = 1'b0;
+                strong_b_next = 1'b0;
+              end else begin
+                state_next = FINISH;
+                comparing_next = 2'b00;
+                calibrating_next = 1'b0;
+              end
             end
           end
         end
@@ -234,43 +331,61 @@ module abc_calibration #(
     // further move the same way, up to 8 units (about 6 % of the mean), so that the trim keeps up
     // with the search without overshooting it, and restarts at 1 on a reversal. It holds at mid
     // through the start of the settle phase, because the mean copy is still settling there and
-    // would run it to a rail.
-    if (tracking && phase == STROBE_PHASE + 3'd1)
-      early_next = cmp;
+    // would run it to a rail. In a period of 16 clocks each strobe is read four clocks after its
+    // edge.
+    if (tracking && reading)
+      early_next = comparison;
 
     if (tracking && period_end) begin
       run_next = 2'd0;
-      if (early == cmp) begin
-        lowering_next = cmp;
-        if (lowering == cmp && run != RUN_LAST)
+      if (early == comparison) begin
+        lowering_next = comparison;
+        if (lowering == comparison && run != RUN_LAST)
           run_next = run + 2'd1;
-        else if (lowering == cmp)
+        else if (lowering == comparison)
           run_next = run;
-        if (cmp)
+        if (comparison)
           trim_next = (trim_step > {1'b0, trim}) ? 6'd0 : trim - trim_step[5:0];
         else
           trim_next = trim_raised[6] ? 6'd63 : trim_raised[5:0];
       end
     end
 
-    // code, tone and strobe follow the slot and phase they will have after this edge
-    inverted_next = (state_next == SEARCH) && pass_b(periods_next[3], bit_index_next[0]);
-    if (state_next == SETTLE || state_next == SEARCH)
-      code_next = inverted_next ? trial_b_next : trial_a_next;
+    // the trim restarts at mid for channel B
+    if (switching) begin
+      trim_next = TRIM_MID;
+      run_next = 2'd0;
+      lowering_next = 1'b0;
+      early_next = 1'b0;
+      clamped_next = 1'b0;
+    end
 
+    // codes, tone and strobe follow the channel, slot and phase they will have after this edge;
+    // B's dac follows A's trials, so that B starts near its own code
+    slow_next = (CHANNELS == 2) ? channel_next : SLOW;
+    phase_wide_next = 4'(phase_next);
+    inverted_next = (state_next == SEARCH) && pass_b(periods_next[3], bit_index_next[0]);
+    window_next = narrow_next ? window_start(channel_code_next[0]) : 6'd0;
+    trial_code = window_next + (inverted_next ? trial_b_next : trial_a_next);
     running = (state_next == SETTLE) || (state_next == SEARCH);
-    tone_next = running && ((phase_next < 3'd4) != inverted_next);
+    if (running) begin
+      channel_code_next[channel_next] = trial_code;
+      if (!channel_next)
+        channel_code_next[1] = trial_code;
+    end
+
+    tone_next = running && ((phase_wide_next < (slow_next ? 4'd8 : 4'd4)) != inverted_next);
 
     // the comparator is strobed only while its reads are used, and each strobe falls on a tone
     // edge, so that a simulation restarts its step control at four clock edges a period, not six
-    strobing = (state_next == SEARCH) || (state_next == SETTLE && periods_next >= TRIM_FIRST);
-    strobe_next = strobing && (phase_next[2:1] == STROBE_PHASE[2:1] || phase_next[2:1] == STROBE_LATE_PHASE[2:1]);
+    strobing = (state_next == SEARCH) || (state_next == SETTLE && (channel_next || periods_next >= TRIM_FIRST));
+    strobe_next = strobing && (slow_next ? phase_wide_next[2] : phase_wide_next[1]);
   end
 
   always_ff @(posedge gated_clk or negedge reset_n)
     if (!reset_n) begin
       state <= IDLE;
-      phase <= 3'd0;
+      phase <= '0;
       periods <= 5'd0;
       bit_index <= 3'd0;
       retries <= 2'd0;
@@ -285,12 +400,15 @@ module abc_calibration #(
       strong_a <= 1'b0;
       strong_b <= 1'b0;
       clamped <= 1'b0;
-      code <= 6'd0;
-      half <= 1'b0;
+      channel <= 1'b0;
+      narrow <= 1'b0;
+      channel_code <= '0;
+      channel_half <= 2'b00;
+      comparing <= 2'b00;
+      calibrating <= 1'b0;
       done <= 1'b0;
       tone <= 1'b0;
       strobe <= 1'b0;
-      cal_en <= 1'b0;
       hold <= 1'b0;
     end else begin
       state <= state_next;
@@ -309,12 +427,16 @@ module abc_calibration #(
       strong_a <= strong_a_next;
       strong_b <= strong_b_next;
       clamped <= clamped_next;
-      code <= code_next;
-      half <= half_next;
+      // held low in the single channel, so that synthesis drops B's window
+      channel <= (CHANNELS == 2) && channel_next;
+      narrow <= (CHANNELS == 2) && narrow_next;
+      channel_code <= channel_code_next;
+      channel_half <= channel_half_next;
+      comparing <= comparing_next;
+      calibrating <= calibrating_next;
       done <= done_next;
       tone <= tone_next;
       strobe <= strobe_next;
-      cal_en <= cal_en_next;
       hold <= hold_next;
     end
 

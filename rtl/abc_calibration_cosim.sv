@@ -1,12 +1,13 @@
 // in = {clk, rst_n, cmp}, out = {code[5:0], half, done, tone, strobe, cal_en, hold, trim[5:0]}
 module abc_calibration_cosim #(
+  parameter int TONE_CLOCKS = 8,
   parameter int TRIM_START = 16
 ) (
   input  logic [2:0]  in,
   output logic [17:0] out
 );
 
-  abc_calibration #(.TRIM_START(TRIM_START)) calibration (
+  abc_calibration #(.TONE_CLOCKS(TONE_CLOCKS), .TRIM_START(TRIM_START)) calibration (
     .clk    (in[2]),
     .rst_n  (in[1]),
     .cmp    (in[0]),

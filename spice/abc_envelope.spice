@@ -49,12 +49,12 @@ cw_fd fd vss 1f
 cw_hs hs vss 1f
 .ends abc_envelope_peak
 
-.subckt abc_envelope vdd vss band_a ibias hold mean ienv
-xcore vdd vss band_a ibias hold mean ienv loop loop trim trim peak peak abc_envelope_core
+.subckt abc_envelope vdd vss band_a ibias hold mean ienv mean_caps=1
+xcore vdd vss band_a ibias hold mean ienv loop loop trim trim peak peak abc_envelope_core mean_caps={mean_caps}
 .ends abc_envelope
 
 * the mean tracker, balance and peak detector loops close outside the core, so that the loops bench can open them
-.subckt abc_envelope_core vdd vss band_a ibias hold mean ienv loop_out loop_in trim_out trim_in peak follow
+.subckt abc_envelope_core vdd vss band_a ibias hold mean ienv loop_out loop_in trim_out trim_in peak follow mean_caps=1
 * bias, 5 na in, 0.125 na unit out; the input current first crosses the cascode diode, so
 * vcas exists as soon as ibias flows and the bias has no zero-current state
 xmbc ibias ibias ib0 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,13 +108,16 @@ xmc2c vm pcas com vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xcq charge vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 xtrack vdd vss band_a vm ibias pcas pb charge loop_out loop_in abc_envelope_mean
-xcm vm vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* one unit puts the tracker at fc / 37 of 4.096 khz; two at 2.048 khz keep its ripple at the tone
+xcm vm vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 m={mean_caps}
 
 * band diode and its mean copy. the cascodes run at the same density, x with one device of the
 * splitter's total w/l and y with the splitter itself, so that x and y sit at the same drain voltage
 xmxc band_a ibias dx vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmx dx band_a vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmy dy vm vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmy dy vm sy vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the mean pin serves the comparator alone, so its copy is off once hold falls after calibration
+xmyen sy hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * splitter: eight equal cascode units share the copy, one into the filtered diode ny and seven
 * into as many units of the same diode, so that every unit sees the same drain voltage. a copy
