@@ -1,6 +1,5 @@
 """Bench circuits around abc_bank, shared by the bank's command benches."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -19,28 +18,11 @@ ENVELOPES = ["ienv_a", "ienv_b"]
 
 
 def includes():
-    """Models, corner and cells from signoff, then the bank top."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this bench through signoff")
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/abc_filter.spice"}"',
-            f'.include "{BANK}"']
+    return channel.includes("abc_bank")
 
 
 def surroundings(vdd_source="{vdd}", mic_source="dc 0 ac 1"):
-    """Supply, reference, microphone and both envelope loads."""
-    lines = [
-        f"vdd vdd 0 {vdd_source}",
-        "iiref 0 iref 50n",
-        "rref iref 0 10g",
-        f"imic 0 mic {mic_source}",
-        "cmic mic 0 2p",
-        "cpin mic 0 0.5p",
-    ]
-    for name in ENVELOPES:
-        lines += [f"c{name} {name} 0 2p", f"r{name} {name} 0 {channel.IENV_LOAD_OHM:g}"]
-    return lines
+    return channel.surroundings(vdd_source, mic_source, ENVELOPES)
 
 
 def settings(code_a, code_b, half_a=0, half_b=0, trim=32):

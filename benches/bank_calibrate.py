@@ -6,41 +6,27 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bank
+import calibrate
 import channel
 import numerics
 import timing
-
-AFTER_DONE_MS = 10.0
-POWER_WINDOW_MS = 1.0
 
 # the bank's logic has not been through the flow; its clock is gated after DONE like the single
 # channel's, whose flow power (3.04 nW) stays under 4 nW, and the bank's is counted at twice that
 LOGIC_POWER_UW = 0.008
 
-# room for two repeats in each channel; the run stops AFTER_DONE_MS after DONE
+# room for two repeats in each channel; the run stops calibrate.AFTER_DONE_MS after DONE
 STOP_MS = float(os.environ.get("CALIBRATE_STOP_MS", "200"))
 RELEASE = timing.CALIBRATE_RELEASE
 
 
 def transient(vdd):
-    half = f"{vdd / 2:.6g}"
     return bank.includes() + bank.surroundings("pwl(0 0 200u {vdd})") + bank.logic(RELEASE, 1e-6) + bank.cells() + \
         bank.instance() + [
         *numerics.options(),
         ".control",
         "save v(done) v(ienv_a) v(ienv_b) i(vdd) " + " ".join(f"v({name})" for name in bank.OUTPUTS),
-        f"stop when v(done) > {half}",
-        *numerics.tran(STOP_MS * 1e-3, uic=True),
-        "delete all",
-        f"if v(done)[length(time) - 1] > {half}",
-        "  let t_end = time[length(time) - 1] + " + f"{AFTER_DONE_MS}m",
-        "  stop when time > $&t_end",
-        "  resume",
-        "end",
-        f"meas tran t_done when v(done)={half} rise=1",
-        "let t_end = time[length(time) - 1]",
-        f"let t_power = t_end - {POWER_WINDOW_MS}m",
-        "meas tran idd avg i(vdd) from=$&t_power to=$&t_end",
+        *calibrate.past_done(vdd, STOP_MS),
         "meas tran ienv_a_peak max v(ienv_a) from=$&t_done to=$&t_end",
         "meas tran ienv_b_peak max v(ienv_b) from=$&t_done to=$&t_end",
         "print t_end",
@@ -70,8 +56,8 @@ def main():
         raise SystemExit(f"done never rose within {STOP_MS} ms")
     t_done_ms = channel.value(text, "t_done") * 1e3
     after_ms = channel.value(text, "t_end") * 1e3 - t_done_ms
-    if after_ms < AFTER_DONE_MS * 0.99:
-        raise SystemExit(f"the run ended {after_ms:.2f} ms after done, short of {AFTER_DONE_MS} ms")
+    if after_ms < calibrate.AFTER_DONE_MS * 0.99:
+        raise SystemExit(f"the run ended {after_ms:.2f} ms after done, short of {calibrate.AFTER_DONE_MS} ms")
     bank_power_uw = -channel.value(text, "idd") * vdd * 1e6
 
     # the same cells in the same order, so that a mismatch sample is the same chip here

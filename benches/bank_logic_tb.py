@@ -1,13 +1,7 @@
 """Self-checking Icarus bench of the bank's calibration logic around two channel models."""
 
-import os
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
-
 import logic_tb
 
-ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["benches/abc_bank_calibration_tb.sv", "rtl/abc_calibration.sv", "rtl/abc_reset_sync.sv",
            "rtl/abc_clock_gate.sv", "model/abc_channel_model.sv"]
 
@@ -19,7 +13,6 @@ JOBS = [
     ["+group=offset"],
     ["+group=noise"],
 ]
-WORKERS = 2
 
 CASE_FIELDS = ["target_a", "target_b", "zero_a", "zero_b", "offset_b", "sound_hz", "phase", "code_a", "half_a",
                "code_b", "half_b", "error_a_codes", "error_b_codes", "fc_error_a_pct", "fc_error_b_pct", "repeats_a",
@@ -139,26 +132,7 @@ def verdict(case, result):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    binary = folder / "abc_bank_calibration_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / source) for source in SOURCES)],
-                              capture_output=True, text=True)
-    if compiled.returncode:
-        raise SystemExit(f"iverilog failed: {compiled.stderr[-2000:]}")
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        outputs = list(pool.map(lambda arguments: logic_tb.run_job(binary, arguments), JOBS))
-    (folder / "bank_logic_tb.log").write_text("\n".join(outputs))
-
-    try:
-        result = combine(outputs)
-    except ValueError as problem:
-        raise SystemExit(f"bank logic bench output: {problem}")
-
-    for text in outputs:
-        for line in text.splitlines():
-            if line.startswith("miss "):
-                print(f"note: {line}")
+    result = logic_tb.simulate("abc_bank_calibration_tb", SOURCES, JOBS, combine)
     for case in result["cases"]:
         print(f"case {case['group']} target_a {case['target_a']:g} target_b {case['target_b']:g} "
               f"offset_b {case['offset_b']:g} sound_hz {case['sound_hz']:g} phase {case['phase']:g}: "

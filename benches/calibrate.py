@@ -62,17 +62,13 @@ def trim_code(text, suffix, vdd):
     return sum((channel.value(text, f"trim{bit}_{suffix}") > vdd / 2) << bit for bit in range(6))
 
 
-def transient(vdd):
+def past_done(vdd, stop_ms):
+    """Control lines: the transient halts when DONE rises, runs on for AFTER_DONE_MS, then DONE's
+    time and the supply current over the last POWER_WINDOW_MS are measured."""
     half = f"{vdd / 2:.6g}"
-    return channel.includes() + channel.surroundings("pwl(0 0 200u {vdd})") + logic() + sound() + cells() + \
-        channel.channel_instance() + [
-        # klu on the long transient only, because it breaks .noise
-        *numerics.options(),
-        ".control",
-        "save v(done) v(ienv) i(vdd) " + " ".join(f"v({name})" for name in OUTPUTS.split()),
-        # halt when done rises, then run on for AFTER_DONE_MS
+    return [
         f"stop when v(done) > {half}",
-        *numerics.tran(STOP_MS * 1e-3, uic=True),
+        *numerics.tran(stop_ms * 1e-3, uic=True),
         "delete all",
         f"if v(done)[length(time) - 1] > {half}",
         "  let t_end = time[length(time) - 1] + " + f"{AFTER_DONE_MS}m",
@@ -83,6 +79,18 @@ def transient(vdd):
         "let t_end = time[length(time) - 1]",
         f"let t_power = t_end - {POWER_WINDOW_MS}m",
         "meas tran idd avg i(vdd) from=$&t_power to=$&t_end",
+    ]
+
+
+def transient(vdd):
+    half = f"{vdd / 2:.6g}"
+    return channel.includes() + channel.surroundings("pwl(0 0 200u {vdd})") + logic() + sound() + cells() + \
+        channel.channel_instance() + [
+        # klu on the long transient only, because it breaks .noise
+        *numerics.options(),
+        ".control",
+        "save v(done) v(ienv) i(vdd) " + " ".join(f"v({name})" for name in OUTPUTS.split()),
+        *past_done(vdd, STOP_MS),
         "meas tran ienv_peak max v(ienv) from=$&t_done to=$&t_end",
         "print t_end",
         "let t_find = t_end - 1u",

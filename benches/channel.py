@@ -18,28 +18,29 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
-def includes():
-    """Models, corner and cells from signoff, then the channel top."""
+def includes(top=None):
+    """Models, corner and cells from signoff, then the top, the selected channel's by default."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set: run this bench through signoff")
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "spice/abc_filter.spice"}"',
-            f'.include "{ROOT / "spice" / (SELECTED.top + ".spice")}"']
+            f'.include "{ROOT / "spice" / ((top or SELECTED.top) + ".spice")}"']
 
 
-def surroundings(vdd_source="{vdd}", mic_source="dc 0 ac 1"):
-    """Supply, reference, microphone and envelope load of the bench."""
-    return [
+def surroundings(vdd_source="{vdd}", mic_source="dc 0 ac 1", envelopes=("ienv",)):
+    """Supply, reference, microphone and the envelope loads of the bench."""
+    lines = [
         f"vdd vdd 0 {vdd_source}",
         "iiref 0 iref 50n",
         "rref iref 0 10g",
         f"imic 0 mic {mic_source}",
         "cmic mic 0 2p",
         "cpin mic 0 0.5p",
-        "cienv ienv 0 2p",
-        f"rienv ienv 0 {IENV_LOAD_OHM:g}",
     ]
+    for name in envelopes:
+        lines += [f"c{name} {name} 0 2p", f"r{name} {name} 0 {IENV_LOAD_OHM:g}"]
+    return lines
 
 
 def fixed_controls(code, half=0, tone=0, strobe=0, cal_en=0, hold=0, trim=32):

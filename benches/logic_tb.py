@@ -120,27 +120,34 @@ def run_job(binary, arguments):
     return done.stdout
 
 
-def main():
+def simulate(name, sources, jobs, combined):
+    """Compile the bench in the run folder, run its jobs side by side, keep their output in NAME.log,
+    print each miss line as a note, and return the jobs' results as combined reads them."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    binary = folder / "abc_calibration_tb.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / source) for source in SOURCES)],
+    binary = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *(str(ROOT / source) for source in sources)],
                               capture_output=True, text=True)
     if compiled.returncode:
         raise SystemExit(f"iverilog failed: {compiled.stderr[-2000:]}")
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        outputs = list(pool.map(lambda arguments: run_job(binary, arguments), JOBS))
-    (folder / "logic_tb.log").write_text("\n".join(outputs))
+        outputs = list(pool.map(lambda arguments: run_job(binary, arguments), jobs))
+    (folder / f"{name}.log").write_text("\n".join(outputs))
 
     try:
-        result = combine(outputs)
+        result = combined(outputs)
     except ValueError as problem:
-        raise SystemExit(f"logic bench output: {problem}")
+        raise SystemExit(f"{name} output: {problem}")
 
     for text in outputs:
         for line in text.splitlines():
             if line.startswith("miss "):
                 print(f"note: {line}")
+    return result
+
+
+def main():
+    result = simulate("abc_calibration_tb", SOURCES, JOBS, combine)
     for case in result["misses"]:
         print(f"note: sound miss at {case['sound_hz']:g} Hz, phase {case['phase']:g} deg: "
               f"fc {case['fc_error_pct']:+.2f} %, code {int(case['code'])} half {int(case['half'])}")
