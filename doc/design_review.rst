@@ -383,7 +383,8 @@ Review of fast transients and the bank
 The plan for fast, converged clocked transients and for a bank of two channels sharing one FSM
 was reviewed by reading the specification, the plan, the netlists, the FSM, the benches and the
 design notes, and by recomputing the simulation budget from measured decks. V1 and V3 belong to
-the bank, which is not built yet, and stand in ``signoff/pending`` until it is.
+the bank. Its calibrate takes more CPU than its budget, so the bank runs outside CI
+(``closure/bank.toml``) and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -402,8 +403,11 @@ the bank, which is not built yet, and stand in ``signoff/pending`` until it is.
      - A table of every block's current at tt after DONE from the settled end of a transient, a
        named give-back of at least 100 nA, and a project row of 3.0 uW for the bank if three
        recorded attempts show 1.5 uW out of reach.
-     - Not built: the bank's calibrate and the per-block table (``signoff/pending``, key
-       ``bank``).
+     - ``make bank-calibrate``: the blocks bench prints every block's current at tt after DONE
+       from the end of a transient, and the bank's calibrate prints its power (rows bank_power at
+       3.0 uW and the stretch bank_power_aim at 1.5 uW). The design notes keep the table and the
+       three attempts: the mean copy switched off with hold (24 nA a channel, built), channel B's
+       band at half and its input copy at a quarter (both failed dr of channel B at slow_cold).
    * - V2
      - A finer trim unit alone cannot hold 3 % of the mean in every sample: the residual was the
        trim's last steps plus the mean copy's ripple in quadrature, and the worst fast_hot sample
@@ -425,7 +429,11 @@ the bank, which is not built yet, and stand in ``signoff/pending`` until it is.
      - serious
      - B's settling overlapped with A's search, B's search started from A's code with 4 bits,
        and a calibrate window that holds two repeats in each channel.
-     - Not built: the bank's logic bench and calibrate (``signoff/pending``, key ``bank``).
+     - ``bank_logic_tb`` in ``signoff/bank.toml`` (rows bank_logic_bench and bank_logic_reset):
+       DONE at 78.22 ms without a repeat and 187.59 ms with two in each channel, a steady sound
+       during B's search, B's target more than 8 codes from A's, a target out of reach in one
+       channel, reset in either search and after DONE, and a stopped clock. The bank's calibrate
+       at tt (``make bank-calibrate``) stops at DONE and holds 200 ms for the repeats.
    * - V4
      - The NMOS-input StrongARM resolved in 0.94 to 1.54 us in weak inversion, so the benches
        forced about 70 time points after every strobe and the decisions moved with trtol and

@@ -120,6 +120,53 @@ of CPU (16,135 s user, 553 s system), with calibrate at 573 to 623 s a corner an
 of 104 to 170 s, so the machine's speed still varies by about a third between runs. The overrun
 stands in `signoff/pending`.
 
+## The bank
+
+The bank is the macro's next form: two channels one octave apart on one microphone, one IREF and
+one calibration FSM. Channel A is the channel above (CLK/8, 4.096 kHz) and channel B lies at
+CLK/16, 2.048 kHz. Channel B is built from channel A's leaves. Its DAC unit is half of A's, so fc
+halves at every code while Q, set by unit ratios, holds, and its mean tracker has two capacitor
+units, so its corner stays at fc/37. abc_input_b adds a second half-size copy of the MIC diode's
+current for channel B's filter, and abc_bias_bank hands out both channels' units. The logic is
+rtl/abc_calibration.sv with CHANNELS = 2: it calibrates A and then B with the same search, B from
+A's code over 16 codes, and raises DONE once after both. The top is spice/abc_bank.spice.
+
+```
+ MIC --[abc_input]--+-- copy A --> abc_dac, abc_filter, abc_envelope, abc_comparator --> IENV_A
+  ^ tone            +-[abc_input_b]-- copy B --> abc_dac, abc_filter, abc_envelope (two mean caps), abc_comparator --> IENV_B
+ IREF --[abc_bias_bank]-- units to both; B's DAC unit is half of A's
+ CLK, RST_N --> [abc_calibration, CHANNELS = 2] --> tone, strobe, trim (shared); cal_en_a, cal_en_b; hold; CODE_A, HALF_A, CODE_B, HALF_B, DONE
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS, MIC, IREF, CLK, RST_N | as the single channel | |
+| IENV_A, IENV_B | out | envelope currents of channels A and B, valid when DONE is high |
+| CODE_A[5:0], CODE_B[5:0], DONE | out | calibrated codes; DONE after both channels |
+
+The bank's calibrate is the project's longest run. At tt it took 2,208 s of ngspice CPU against the
+1,500 s that it may spend, about 44 CPU-s per simulated ms through channel A's search, so the bank
+is not part of CI. `signoff/bank.toml` holds the logic bench of the bank, which CI runs, and
+`closure/bank.toml` adds the bank's calibrate, its per-block power and every bench of channel B,
+which `make bank-calibrate` and `make bank-benches` run outside CI. Figures of those runs on
+06be1e0 (2026-12-22), schematic blocks around the extracted filter core, with channel B's benches
+on channel B alone:
+
+| Figure | Channel A | Channel B |
+|---|---|---|
+| calibrated fc at tt, code | 4120.8 Hz (+0.61 %), 24 and the half unit | 2056.3 Hz (+0.41 %), 22 |
+| DONE after reset at tt, no repeat | 78.69 ms | |
+| power after DONE at tt, both channels and the logic | 1.544 uW (the bank's own row is 3.0 uW; 1.5 uW was not reached) | |
+| Q, worst corner | | 3.99 (fast_hot) |
+| dr at 3 % THD, worst corner | | 45.66 dB (slow_cold) |
+| envelope t90, worst corner | | 2.26 ms (fast_hot) |
+| comparison offset, 30 samples at each extreme | | sample 7 missed (3.36 % at slow_cold, 3.39 % at fast_hot, trim at 63); the other 29 at most 0.74 and 1.19 % |
+
+The bank's logic bench (Icarus, CHANNELS = 2 around two channel models) ends with no failure and
+no unknown output after reset; DONE rises 2,563 clocks (78.22 ms) after reset without a repeat and
+at most 6,147 clocks (187.59 ms) with two repeats in each channel. The design notes keep the
+per-block power table and the three attempts to reach 1.5 uW.
+
 ## Use
 
 Two commands do everything on a fresh machine of the project's kind. The first runs every bench of

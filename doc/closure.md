@@ -254,3 +254,36 @@ same setting and the same fc to the printed digit, and the offsets differ by at 
 mean. The reference took 1,502 to 2,992 s of transient CPU a calibrate and 216 to 235 s an offset
 transient; the CPU times of these runs are inflated by the runs sharing the machine (the CI
 numerics' calibrates took 550 to 2,484 s in the same runs against 455 to 509 s in CI itself).
+
+## The bank
+
+`make bank-calibrate` and `make bank-benches` on 06be1e0 (2026-12-22), side by side, on the
+configuration `closure/bank.toml`, which adds the bank's calibrate, its per-block power and every
+bench of channel B to `signoff/bank.toml`. Every figure comes from the extracted filter core with
+the other blocks as schematics, and channel B's benches simulate channel B alone.
+
+The bank's calibrate at tt set channel A to code 24 with the half unit (4120.8 Hz, +0.61 %) and
+channel B to code 22 (2056.3 Hz, +0.41 %), DONE rose at 78.69 ms without a repeat, and the bank
+drew 1.544 uW after DONE, the logic's estimated 8 nW included. Peak IENV after DONE was 0.0330 nA
+in both channels. The transient took 2,208 s of ngspice CPU against its budget of 1,500 s, so the
+bank stays outside CI. The blocks bench gave 855.4 nA in all at tt: bias 38.2 nA, input 204.3 nA,
+channel B's input copy 70.3 nA, filters 272.6 and 162.0 nA, envelopes 53.5 and 53.0 nA,
+comparators 0.3 nA each and output buffers 0.8 nA.
+
+| Row of channel B | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Q | 3.2 to 4.8 | 4.10 | 4.15 | 3.99 |
+| dr | at least 45 dB | 46.90 | 45.66 | 48.43 |
+| envelope t90 | at most 3 ms | 1.73 | 1.68 | 2.26 |
+| smallest loop margin | at least 45 deg | 63.3 | 61.4 | 65.5 |
+| mean ripple | at most 0.5 % | 0.042 | 0.105 | 0.164 |
+| model gain error | at most 1 dB | 0.098 | 0.092 | 0.073 |
+| fc at code 2, 30 samples | at most 2048 Hz | | 1145 to 1662 | 925 to 1276 |
+| fc at code 61, 30 samples | at least 2048 Hz | | 2962 to 4294 | 2407 to 3291 |
+| IENV in silence, 30 samples | half of B's weak tone | | 0.0083 to 0.0214 nA (0.1261) | 0.0476 to 0.1075 nA (0.3016) |
+| IENV after hold, 30 samples | half of B's weak tone | | 0.0100 to 0.0272 nA (0.1261) | 0.0503 to 0.1153 nA (0.3016) |
+| comparison offset | at most 3 % | 0.009 | 0.020 to 3.356, sample 7 missed | 0.017 to 3.388, sample 7 missed |
+
+In sample 7 the reference trim ran to 63 at both extremes and stayed there: that chip's raw offset
+lies beyond the trim's range. The single channel's offset bench on the same draw order gives the
+same chip (design notes, Raw offset beyond the trim's range).
