@@ -188,7 +188,8 @@ calibrate-mismatch` runs calibrate with 30 fixed-seed samples at slow_cold and a
 20 dB below the calibration tone. `make convergence` runs calibrate and offset at the CI numerics
 and at a reference (reltol 1e-4, 0.2 us steps, trtol 1) on the same chips and compares them. `make flow` runs the logic alone through the kit's OpenROAD flow,
 and `make sound-case-analytic` the logic against an analytic channel with a steady sound 43 Hz off
-the tone.
+the tone. `make bank-calibrate` runs the bank's calibrate and its per-block power at tt, and `make
+bank-benches` every bench of channel B at every corner, its mismatch rows with 30 samples.
 
 `signoff` is the project's sign-off command and a tool the project needs; it is installed on the
 machine and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
@@ -210,5 +211,5 @@ reason.
 The circuits are hand-written SPICE in `spice/`, one block a file, and the layout script of the
 core is in `layout/`. The benches are in `benches/`, the calibration logic and its d_cosim wrapper
 in `rtl/`, the real-number model of the channel in `model/`, the logic's flow settings in `flow/`,
-the project's tests in `tests/` (planted faults in `tests/faults/`), the closure configuration in
-`closure/`, and the datasheet, design review, design notes and closure records in `doc/`.
+the project's tests in `tests/` (planted faults in `tests/faults/`), the closure configurations of
+the channel and the bank in `closure/`, and the datasheet, design review, design notes and closure records in `doc/`.
