@@ -15,8 +15,9 @@ import timing
 # channel's, whose flow power (3.04 nW) stays under 4 nW, and the bank's is counted at twice that
 LOGIC_POWER_UW = 0.008
 
-# room for two repeats in each channel; the run stops calibrate.AFTER_DONE_MS after DONE
-STOP_MS = float(os.environ.get("CALIBRATE_STOP_MS", "200"))
+# room for the longest sequence, B's fall-back and two repeats in each channel (218.84 ms after
+# reset); the run stops calibrate.AFTER_DONE_MS after DONE
+STOP_MS = float(os.environ.get("CALIBRATE_STOP_MS", "230"))
 RELEASE = timing.CALIBRATE_RELEASE
 
 

@@ -433,7 +433,8 @@ the bank. Its calibrate takes more CPU than its budget, so the bank runs outside
        DONE at 78.22 ms without a repeat and 187.59 ms with two in each channel, a steady sound
        during B's search, B's target more than 8 codes from A's, a target out of reach in one
        channel, reset in either search and after DONE, and a stopped clock. The bank's calibrate
-       at tt (``make bank-calibrate``) stops at DONE and holds 200 ms for the repeats.
+       at tt (``make bank-calibrate``) stops at DONE and holds 230 ms, the longest sequence with B's
+       fall-back and two repeats in each channel.
    * - V4
      - The NMOS-input StrongARM resolved in 0.94 to 1.54 us in weak inversion, so the benches
        forced about 70 time points after every strobe and the decisions moved with trtol and

@@ -36,14 +36,14 @@ simulates its extracted netlist; the other blocks are schematics.
 
 ## Results
 
-Figures of the `signoff run` of commit 67b26b8 in `.ci/run` on a clean clone with an empty HOME
-(2026-12-21, exit 0), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and
+Figures of the `signoff run` of commit ae56f2f in `.ci/run` on a clean clone with an empty HOME
+(2026-12-22, exit 0), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and
 fast_hot (ff, 1.95 V, 70 C, high MIM). Every transistor figure comes from the extracted layout of
 the filter core with the other blocks as schematics. The worst corner is named, and mismatch rows
 use 30 fixed-seed samples. The model row compares the real-number model with the transistors at
 the same corner, and the logic rows come from Icarus and the OpenROAD flow. The verdict was
 SIGNOFF OPEN: every locked row of the specification is met, and what stays open is listed in
-`signoff/pending`.
+`signoff/pending`, among it the comparison's offset in one mismatch sample.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -55,45 +55,44 @@ SIGNOFF OPEN: every locked row of the specification is met, and what stays open 
 | fc at code 2, mismatch | at most 4096 Hz | 3201 Hz | slow_cold | met |
 | fc at code 61, mismatch | at least 4096 Hz | 5671 Hz | slow_cold | met |
 | Envelope t90 after a 20 dB tone step | at most 3 ms | 1.85 ms | fast_hot | met |
-| Supply power after calibration, with the logic's 4 nW | at most 1.5 uW | 1.05 uW | tt | met |
+| Supply power after calibration, with the logic's 4 nW | at most 1.5 uW | 1.01 uW | tt | met |
 | Smallest loop phase margin | at least 45 deg | 61.0 deg | slow_cold | met |
 | Model gain error at five tones | at most 1 dB | 0.157 dB | slow_cold | met, model against extracted |
 | Logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | Icarus | met |
 | Logic flow: routing violations | 0 | 0 | OpenROAD | met |
-| Logic flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.112 ns (hold, fast) | OpenROAD | met |
+| Logic flow: setup and hold slack, slow and fast, 5 % derate | at least 0 ns | 0.084 ns (hold, fast) | OpenROAD | met |
 | fc at code 61, mismatch, fast and hot (project row) | at least 4096 Hz | 4614 Hz | fast_hot | met |
 | Comparator resolution for 1 % of the band mean (project row) | at most 200 ns | 21.6 ns | slow_cold | met |
 | Reference's ripple in quadrature, on the comparator's mean load (project row) | at most 0.5 % | 0.45 % | fast_hot | met |
 | Binary group against its separate units (project row) | at most 0.2 % | 0.0000 % | every corner | met |
-| Comparison offset, typical (project row) | at most 3 % | 0.62 % | tt | met |
-| Comparison offset, mismatch (project rows) | at most 3 % | 1.14 %, 1.66 % | slow_cold, fast_hot | met in every sample |
-| IENV in silence, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.023, 0.106 nA | slow_cold, fast_hot | met |
-| Peak IENV over 10 ms after hold falls, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.027, 0.113 nA | slow_cold, fast_hot | met |
-| Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1389, 0.0783, 0.1743 nA | 0.034, 0.016, 0.082 nA | tt, slow_cold, fast_hot | met |
+| Comparison offset, typical (project row) | at most 3 % | 0.53 % | tt | met |
+| Comparison offset, mismatch (project rows) | at most 3 % | 3.79 %, 3.31 % | slow_cold, fast_hot | missed in sample 7 (listed), the other 29 at most 1.86 and 1.47 % |
+| IENV in silence, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.021, 0.108 nA | slow_cold, fast_hot | met |
+| Peak IENV over 10 ms after hold falls, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.027, 0.115 nA | slow_cold, fast_hot | met |
+| Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1389, 0.0783, 0.1743 nA | 0.033, 0.016, 0.080 nA | tt, slow_cold, fast_hot | met |
 | Output expander gm UT / ID (project row) | at least 0.70 | 0.598 | slow_cold | missed (listed) |
-| Logic power after DONE (project row) | at most 4 nW | 2.90 nW | tt Liberty | met |
+| Logic power after DONE (project row) | at most 4 nW | 2.99 nW | tt Liberty | met |
 | Smallest loop phase margin at ss, 1.95 V, 0 C (`signoff/crossing.toml`) | at least 45 deg | 56.6 deg | crossing | met |
 | Dynamic range, stretch | at least 55 dB | 46.12 dB | slow_cold | missed (stretch) |
-| Supply power, stretch | at most 0.8 uW | 1.05 uW | tt | missed (stretch) |
+| Supply power, stretch | at most 0.8 uW | 1.01 uW | tt | missed (stretch) |
 
 The calibration set code 24 plus the half unit at tt, 20 plus the half unit at slow_cold and 35
 plus the half unit at fast_hot, without a repeat, and raised DONE 39.63 ms after the supply ramp
 began (reset released at 0.5 ms). The trim held mid scale until its start and stood at 32, 32 and
-31 when the search began. Each binary group of the DAC and of the comparator is now one instance of
-its unit with m = k and mult = k, which carries its units' current at every corner; the DAC's
-groups of one wide device had been 4 to 5 % off their units at slow_cold and fast_hot, and fc at
-fast_hot moved from 1.59 % to 0.71 %. The dynamic range takes its noise from .noise, because
-ngspice has no periodic noise analysis and its devices are silent in transient; after calibration
-nothing in the channel is clocked. The logic bench tolerates a comparison offset of 0.24 of the
-band mean with the trim unit of 1/136 of the mean load, keeps all 44 cases of a steady sound swept
-from 0 to 1 kHz off the tone within 5 %, and ends all 12 of its runs with a comparison that reads
-noise at code 0.
+31 when the search began. Each binary group of the DAC and of the comparator is one instance of
+its unit with m = k and mult = k, which carries its units' current at every corner. The dynamic
+range takes its noise from .noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient; after calibration nothing in the channel is clocked. The logic bench
+tolerates a comparison offset of 0.24 of the band mean with the trim unit of 1/136 of the mean
+load, keeps all 44 cases of a steady sound swept from 0 to 1 kHz off the tone within 5 %, and ends
+all 12 of its runs with a comparison that reads noise at code 0.
 
-The comparison's offset now meets 3 % in every mismatch sample. Three faults had held it above:
-the trim's groups of one wide device were not binary at the two extremes, the offset bench let a
-ramp of its probe stop the trim short of its threshold, and the preamplifier's bias copied band_b,
-so that its input capacitance moved the reference node with the band and the early and late
-strobes read about 4.5 % apart at fast_hot (design notes).
+The mean copy now draws nothing after DONE, because hold switches it off once calibration has
+ended. That switch is one more device in the envelope, so every mismatch draw after it moved, and
+on the new draws sample 7 runs the reference trim to its rail at slow_cold and fast_hot and misses
+3 % (3.79 % and 3.31 %). Its raw offset lies beyond the six trim bits' reach of about 23 % of the
+mean, about three spreads of the raw offset; a seventh bit or a mean copy of larger devices is
+needed (design notes). The two rows stand in `signoff/pending`.
 
 The drawn core passes its own `signoff run signoff/abc_filter_core.toml` with SIGNOFF PASS: no DRC
 error in KLayout or Magic, LVS matched by netgen, and Q of the core alone between 3.56 and 4.20 over
@@ -101,28 +100,26 @@ error in KLayout or Magic, LVS matched by netgen, and Q of the core alone betwee
 ranges that once missed a row, and ended SIGNOFF PASS. The corner closure (`make crossings`,
 `make calibrate-mismatch`, `make sound-case`, `make convergence`) is recorded in the Corner
 closure, and the analogbandchannel datasheet holds the curves and the electrical characteristics;
-both are under `doc/`. On 67b26b8 `make calibrate-mismatch` calibrated all 60 samples within
+both are under `doc/`. On 67b26b8, before the mean copy's switch moved the mismatch draws, `make
+calibrate-mismatch` calibrated all 60 samples within
 -0.22 to +1.90 % without a repeat, and `make convergence` (its offsets rerun after a wall-clock
 time-out) found every calibrate and offset figure at the CI numerics within its tolerance of the
 reference, the calibrations to the printed digit.
 
-The `.ci/run` of 67b26b8 took 32.7 minutes on 8 cores and 13,661 s of CPU (13,165 s user and
-496 s system, printed by `.ci/run`), against an aim of 30 minutes and 12,000 s. Two closure runs
-(`make calibrate-mismatch` and `make convergence`) ran beside it at the lowest scheduling priority,
-which took little of its CPU but some of its wall time. In that run calibrate took 455 to 509 s of
-transient CPU a corner, within its budget of 600 s, and each offset sample 96 to 137 s, plus 16 to
-24 s for its short transient with the probe off, against 60 s. The clocked benches run at reltol
+The `.ci/run` of ae56f2f took 44.9 minutes on 8 cores and 18,624 s of CPU (18,069 s user and
+555 s system, printed by `.ci/run`), alone on the machine, against an aim of 30 minutes and
+12,000 s; it now also runs the bank's logic bench. In that run calibrate took 551 to 600 s of
+transient CPU a corner, within its budget of 600 s, and each offset sample 117 to 191 s, plus 17 to
+37 s for its short transient with the probe off, against 60 s. The clocked benches run at reltol
 1e-4 and trtol 1: at looser settings the step control sometimes took the StrongARM's whole
-integration in one step and a strobe read the wrong way (design notes). A second `.ci/run` on a
-clean clone of cdc88af (documents, the pending list and the two closure recipes after 67b26b8),
-alone on the machine, gave every figure above to its last digit and took 38.2 minutes and 16,688 s
-of CPU (16,135 s user, 553 s system), with calibrate at 573 to 623 s a corner and offset transients
-of 104 to 170 s, so the machine's speed still varies by about a third between runs. The overrun
-stands in `signoff/pending`.
+integration in one step and a strobe read the wrong way (design notes). The same figures came from
+a clean-clone run of b9c2690, which stopped at a planted logic fault that no longer applied to the
+logic. The machine's speed varies by about a third between runs (32.7 minutes and 13,661 s for
+67b26b8). The overrun stands in `signoff/pending`.
 
 ## The bank
 
-The bank is the macro's next form: two channels one octave apart on one microphone, one IREF and
+The bank is the macro's next step: two channels one octave apart on one microphone, one IREF and
 one calibration FSM. Channel A is the channel above (CLK/8, 4.096 kHz) and channel B lies at
 CLK/16, 2.048 kHz. Channel B is built from channel A's leaves. Its DAC unit is half of A's, so fc
 halves at every code while Q, set by unit ratios, holds, and its mean tracker has two capacitor
@@ -155,7 +152,7 @@ on channel B alone:
 | Figure | Channel A | Channel B |
 |---|---|---|
 | calibrated fc at tt, code | 4120.8 Hz (+0.61 %), 24 and the half unit | 2056.3 Hz (+0.41 %), 22 |
-| DONE after reset at tt, no repeat | 78.69 ms | |
+| DONE at tt, no repeat, from the supply ramp (reset released at 0.5 ms) | 78.69 ms | |
 | power after DONE at tt, both channels and the logic | 1.544 uW (the bank's own row is 3.0 uW; 1.5 uW was not reached) | |
 | Q, worst corner | | 3.99 (fast_hot) |
 | dr at 3 % THD, worst corner | | 45.66 dB (slow_cold) |
@@ -164,8 +161,9 @@ on channel B alone:
 
 The bank's logic bench (Icarus, CHANNELS = 2 around two channel models) ends with no failure and
 no unknown output after reset; DONE rises 2,563 clocks (78.22 ms) after reset without a repeat and
-at most 6,147 clocks (187.59 ms) with two repeats in each channel. The design notes keep the
-per-block power table and the three attempts to reach 1.5 uW.
+6,147 clocks (187.59 ms) with two repeats in each channel, and at most 7,171 clocks (218.84 ms) when
+channel B falls back to full rounds. The design notes keep the per-block power table and the three
+attempts to reach 1.5 uW.
 
 ## Use
 

@@ -99,8 +99,8 @@ Calibration at tt in the sign-off run (calibrate bench, extracted core, logic in
 
 ## Electrical characteristics
 
-Figures of the sign-off run of commit 67b26b8 (`signoff run signoff/channel.toml` in `.ci/run` on
-a clean clone, 2026-12-21) over tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot
+Figures of the sign-off run of commit ae56f2f (`signoff run signoff/channel.toml` in `.ci/run` on
+a clean clone, 2026-12-22) over tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot
 (ff, 1.95 V, 70 C, high MIM), unless a row names another source. Transistor figures come from the
 extracted layout of the filter core with the other blocks as schematics. Mismatch figures cover 30
 fixed-seed samples.
@@ -111,7 +111,7 @@ fixed-seed samples.
 | Temperature | | 0 | 27 | 70 | C | |
 | IREF | sunk, source resistance at least 10 GOhm | | 50 | | nA | |
 | Calibrated fc error from 4.096 kHz | every corner | 0.61 | 0.61 | 1.02 | % | extracted core |
-| Calibrated fc error, mismatch | 30 samples at slow_cold and 30 at fast_hot | -0.22 | | 1.90 | % | extracted core, `make calibrate-mismatch` on 67b26b8, Corner closure, Calibration in mismatch |
+| Calibrated fc error, mismatch | 30 samples at slow_cold and 30 at fast_hot | -0.22 | | 1.90 | % | extracted core, `make calibrate-mismatch` on 67b26b8, before the mean copy's switch moved the draws, Corner closure, Calibration in mismatch |
 | Calibration time, RST_N release to DONE | no repeat | | 39.13 | 86.0 | ms | logic; max with two repeats |
 | fc per DAC unit, fc_unit | tt | | 70.6 | | Hz | model bench fit |
 | DAC base, N_base | tt | | 34.6 | | units | model bench fit |
@@ -124,13 +124,13 @@ fixed-seed samples.
 | Envelope t90 | tone at fc steps from 30 to 10 dB below 3 % THD | 1.12 | 1.38 | 1.85 | ms | extracted core |
 | Envelope release time constant | tt | | 33.6 | | ms | model bench fit |
 | IENV, weak tone | 30 dB below 3 % THD | 0.155 | 0.277 | 0.347 | nA | extracted core |
-| IENV in silence | mismatch, slow_cold and fast_hot | | | 0.106 | nA | extracted core |
-| IENV peak from DONE to DONE + 10 ms | every corner | | 0.034 | 0.082 | nA | extracted core |
-| Supply power after DONE | quiet input, with the logic | 0.78 | 1.05 | 1.27 | uW | extracted core and flow |
-| Logic power after DONE | clock gated, tt Liberty | | 2.90 | | nW | flow |
-| Smallest loop phase margin | every loop and corner | 61.0 | 63.4 | | deg | extracted core |
+| IENV in silence | mismatch, slow_cold and fast_hot | | | 0.108 | nA | extracted core |
+| IENV peak from DONE to DONE + 10 ms | every corner | | 0.033 | 0.080 | nA | extracted core |
+| Supply power after DONE | quiet input, with the logic | 0.75 | 1.01 | 1.22 | uW | extracted core and flow |
+| Logic power after DONE | clock gated, tt Liberty | | 2.99 | | nW | flow |
+| Smallest loop phase margin | every loop and corner | 61.0 | 63.3 | | deg | extracted core |
 | Model gain error | fc/2 to 2 fc, five tones | | 0.121 | 0.157 | dB | model against extracted core |
-| Comparison offset after trim | tone running | | 0.62 | 1.66 | % of band mean | extracted core; max over mismatch |
+| Comparison offset after trim | tone running | | 0.53 | 3.79 | % of band mean | extracted core; max over mismatch, sample 7, whose trim stood at 63; the other 29 at most 1.86 |
 | Comparator resolution, 1 % of the band mean | either sign | 9.9 | 11.8 | 21.6 | ns | comparator alone, schematic |
 | Reference's ripple in quadrature, on the comparator's mean load | tone running | 0.30 | 0.37 | 0.45 | % of band mean | extracted core |
 | Binary group's current against its separate units | same bias, every group | | | 0.0000 | % | schematic |
@@ -142,7 +142,7 @@ last millisecond of the calibrate run times VDD, plus the flow's bound of 4 nW f
 ## Typical curves
 
 The curves were drawn by `doc/datasheet_plots.py` from the run folders of the sign-off run of
-67b26b8.
+ae56f2f.
 
 ![Band response at the calibrated code](response.png)
 
@@ -176,7 +176,7 @@ within about 2 ms after a tone at fc steps up by 20 dB and falls with a release 
 34 ms. In silence it stays below about 0.1 nA in every mismatch sample. It should be read only
 while DONE is high. During calibration it carries the envelope of the calibration tone, up to
 about 25 nA, and while hold is high a fast release brings the detector back to its quiet level,
-so IENV stays near that level from DONE on (at most 0.082 nA over the next 10 ms).
+so IENV stays near that level from DONE on (at most 0.080 nA over the next 10 ms).
 
 **Start-up.** Every current is mirrored from IREF, so no block has a zero-current state to escape.
 RST_N should be held low until VDD and IREF have settled. It is asserted asynchronously and

@@ -810,12 +810,14 @@ as well.
 ## Raw offset beyond the trim's range
 
 The mean copy's switch is one more device in the envelope, so every mismatch draw after it moved.
-With the new draws, sample 7 at slow_cold and at fast_hot ran its reference trim to 63 and left
-it there, in channel B's offset bench (3.36 % and 3.39 %, make bank-benches on 06be1e0) and in the
-single channel's (3.79 % and 3.31 %, signoff sim of 06be1e0; the other 29 samples at most 1.86 and 1.47 %). That chip's raw offset lies beyond the trim's range. Over the 30
-samples of each run the trim settled with a spread of about 10 units, about 8 % of the mean, mostly
-from the mean copy's own chain (the band_a and band_b copies of 16 um2 each, the band diode and its
-copy, the splitter's unit and the mean pin's units), while the six bits reach only 23 % either way,
-about three spreads. The earlier draws had one sample at 63 too, whose offset still met 3 %. The
-trim needs a seventh bit at the same unit, or the mean chain's devices four times the area, before
-the offset rows can hold in every sample; until then the missed rows stand in signoff/pending.
+With the new draws, sample 7 at slow_cold and at fast_hot ran its reference trim to 63 and left it
+there, in channel B's offset bench (3.36 % and 3.39 %, make bank-benches on 06be1e0) and in the
+single channel's (3.79 % and 3.31 %, signoff sim of 06be1e0; the other 29 samples at most 1.86 and
+1.47 %). That chip's raw offset lies beyond the trim's range. Over the 30 samples of each run the
+trim settled with a spread of about 10 units, about 8 % of the mean. An estimate from the devices'
+areas, not a simulation, puts most of it in the mean copy's own chain (the band_a and band_b copies
+of 16 um2 each, the band diode and its copy, the splitter's unit and the mean pin's units), while
+the six bits reach only 23 % either way, about three spreads. The earlier draws had one sample at 63
+too, whose offset still met 3 %. The trim needs a seventh bit at the same unit, or the mean chain's
+devices four times the area, before the offset rows can hold in every sample; until then the missed
+rows stand in signoff/pending.
