@@ -18,7 +18,7 @@ def margins(folder):
     if not voltage_runs:
         raise SystemExit(f"no probe runs in {folder}")
     for path in voltage_runs:
-        loop, point = re.fullmatch(r"loops_(\w+?)_([pq]\w+)_v\.txt", path.name).groups()
+        loop, point = re.fullmatch(r"loops_(\w+?)_([pqhs]\d+)_v\.txt", path.name).groups()
         voltage = measure.read_wrdata(path)
         current = measure.read_wrdata(path.with_name(path.name.replace("_v.txt", "_i.txt")))
         probe, node = (name for name in voltage if name != "frequency")
@@ -29,7 +29,10 @@ def margins(folder):
 
 def main():
     folder = channel.folder()
-    for point in loops_deck.POINTS:
+    nearest, _ = channel.nearest_code("nearest")
+    print(f"code = {nearest}")
+    quiet = [(name, nearest, *rest) for name, _, *rest in loops_deck.QUIET_POINTS]
+    for point in loops_deck.POINTS + quiet:
         channel.run(f"loops_{point[0]}.sp", channel.includes() + loops_deck.deck(point))
     smallest = math.inf
     for loop, results in margins(folder).items():
@@ -37,7 +40,7 @@ def main():
         smallest = min(smallest, worst)
         print(f"pm_{loop}_deg = {worst:.3f}")
         for point, margin in results:
-            where = f"{margin.f_unity:.4g} Hz" if margin.crossed else "no unity crossing"
+            where = f"{margin.f_unity:.4g} Hz" if margin.crossed else f"no unity crossing, largest |T| {margin.largest:.3g}"
             print(f"note: loop {loop} at {point}: {margin.pm_deg:.1f} deg, {where}")
     print(f"pm_min_deg = {smallest:.3f}")
 

@@ -6,13 +6,19 @@ from selection import SELECTED
 LOOPS = [("filter1", "d1", "g1"), ("filter2", "d2", "g2"), ("mean", "loop_out", "loop_in"),
          ("balance", "trim_out", "trim_in"), ("peak", "peak", "follow")]
 
-# point, dac code, dc current sourced into MIC, dc current injected into the rectifier's summing node
-POINTS = [("p1", 2, 0, 0), ("p2", 2, 30e-9, 0), ("p3", 2, -30e-9, 0),
-          ("p4", 61, 0, 0), ("p5", 61, 30e-9, 0), ("p6", 61, -30e-9, 0),
-          ("q1", 23, 0, 1e-9), ("q2", 23, 0, 6e-9), ("q3", 23, 0, 18e-9)]
+# point, dac code, dc current sourced into MIC, dc current injected into the rectifier's summing node, hold
+POINTS = [("p1", 2, 0, 0, 0), ("p2", 2, 30e-9, 0, 0), ("p3", 2, -30e-9, 0, 0),
+          ("p4", 61, 0, 0, 0), ("p5", 61, 30e-9, 0, 0), ("p6", 61, -30e-9, 0, 0),
+          ("q1", 23, 0, 1e-9, 0), ("q2", 23, 0, 6e-9, 0), ("q3", 23, 0, 18e-9, 0)]
 
-# the peak detector is cut off without a rectified current, so it is measured only at the q points
-MEASURED = {"filter1": "p", "filter2": "p", "mean": "p", "balance": "p", "peak": "q"}
+# quiet input at the code nearest the target, with hold high as through calibration and its hold
+# phase, and in silence after DONE; NEAREST stands for that code, which loops finds per corner
+NEAREST = None
+QUIET_POINTS = [("h1", NEAREST, 0, 0, 1), ("s1", NEAREST, 0, 0, 0)]
+
+# the rectifier and filter loops are measured over the signal range at the p points, the peak
+# detector with rectified currents at the q points, and every envelope loop in the quiet states
+MEASURED = {"filter1": "p", "filter2": "p", "mean": "phs", "balance": "phs", "peak": "qhs"}
 
 # the balance gate sees only picoampere conductances, so its integrator pole lies near 0.02 Hz and
 # the sweep starts below it, where the loop gain is still real and positive
@@ -57,14 +63,15 @@ def body():
 
 def deck(point):
     """Deck lines after the includes, up to .endc, for one operating point."""
-    name, code, offset, inject = point
+    name, code, offset, inject, hold = point
     lines = HEAD.rstrip("\n").split("\n")
     lines += ["", "* operating point, the dac code through the output buffers", f".param code={code} offset={offset:g} inject={inject:g}"]
     for bit in range(6):
         lines.append(f"vcode{bit}_in code{bit}_in 0 {{(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))*vdd}}")
         lines.append(f"xcode{bit}_buf code{bit}_in 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_2")
-    for pin in ("half", "tone", "strobe", "cal_en", "hold"):
+    for pin in ("half", "tone", "strobe", "cal_en"):
         lines.append(f"x{pin}_buf 0 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2")
+    lines.append(f"xhold_buf {'vdd' if hold else '0'} 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2")
     lines.append("xcmp_load cmp 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_1")
     lines += body()
     lines.append("")
@@ -74,7 +81,7 @@ def deck(point):
                   f"iprobe_{loop} 0 {driven} dc 0 ac {{i_{loop}}}"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
     for loop, driven, _ in LOOPS:
-        if not name.startswith(MEASURED[loop]):
+        if name[0] not in MEASURED[loop]:
             continue
         for run, (voltage, current) in (("v", (1, 0)), ("i", (0, 1))):
             lines += [f"alterparam v_{loop}={voltage}", f"alterparam i_{loop}={current}", "reset",

@@ -7,7 +7,7 @@ import numpy as np
 import timing
 
 Distortion = namedtuple("Distortion", "thd amplitude rms")
-Margin = namedtuple("Margin", "pm_deg f_unity crossed")
+Margin = namedtuple("Margin", "pm_deg f_unity crossed largest")
 
 
 def read_wrdata(path):
@@ -240,22 +240,25 @@ def phase_margin(freq, loop):
     if len(freq) < 2 or len(freq) != len(loop):
         raise ValueError("too few or unequal ac points")
 
+    magnitude = np.abs(loop)
+    largest = float(magnitude.max())
+    above = magnitude >= 1.0
+    # below unity everywhere the loop cannot ring whatever its phase, as in a switched-off amplifier
+    if not above.any():
+        return Margin(180.0, math.nan, False, largest)
+
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if abs(phase[0]) > 90.0:
         raise ValueError(f"loop gain phase is {phase[0]:.0f} deg at {freq[0]:.3g} Hz; "
                          "expected a positive loop gain there")
-    magnitude = np.abs(loop)
     if magnitude[-1] >= 1.0:
         raise ValueError(f"|T| = {magnitude[-1]:.3g} at the top frequency {freq[-1]:.3g} Hz")
-    above = magnitude >= 1.0
-    if not above.any():
-        return Margin(180.0, math.nan, False)
 
     k = np.nonzero(above[:-1] != above[1:])[0][0] + 1
     fraction = math.log(magnitude[k - 1]) / math.log(magnitude[k - 1] / magnitude[k])
     f_unity = math.exp(math.log(freq[k - 1]) + fraction * math.log(freq[k] / freq[k - 1]))
     angle = _log_interp(f_unity, freq[k - 1], freq[k], phase[k - 1], phase[k])
-    return Margin(180.0 + angle, f_unity, True)
+    return Margin(180.0 + angle, f_unity, True, largest)
 
 
 def bisect_code(passes, low, high):

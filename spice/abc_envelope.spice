@@ -24,29 +24,28 @@ cw_fb fb_out vss 2f
 .ends abc_envelope_mean
 
 * peak detector loop
-.subckt abc_envelope_peak vdd vss hold pref nrel nfast vp fb_out fb_in
+.subckt abc_envelope_peak vdd vss hold pref nrel vp fb_out fb_in
 xme fb_out vp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf fd fb_in vp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * attack limited to about 2 nA, an unlimited follower overshoots to 8x the peak
 xma fd pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 4 pF and a few pA give about 40 ms release
+* 4 pF and about 2 pA give 37 to 49 ms release
 xch vp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 * two in series, the model stops at l=20
 xmrel vp nrel rel vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmrel2 rel nrel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* fast release during hold, about 0.25 na. the loop stays closed, so vp settles at the quiet level
-* and hold can fall without a step. pulling vp and fb_out to vss instead overshot 2 to 3.6 times the
-* quiet level at release
-xmhs vp hold hs vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmhc hs nfast vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold resets the detector to its quiet level: the switch makes xme a diode on vp, so vp settles
+* where xme carries the rectified current and the follower carries nothing. a sink through the
+* follower instead lifted the follower's pole past that of fb_out and left 10 to 20 degrees.
+* opening the switch pushes fb_out down, so the follower stays off and vp does not step
+xmh fb_out hold vp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 cw_d fb_out vss 2f
 cw_vp vp vss 2f
 cw_fd fd vss 1f
-cw_hs hs vss 1f
 .ends abc_envelope_peak
 
 .subckt abc_envelope vdd vss band_a ibias hold mean ienv mean_caps=1
@@ -63,7 +62,9 @@ xmb1 pd1 ib0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps
 xmb1c pref ibias pd1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2 pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb4 nrel pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb5 nrel nrel vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 diodes halve the release current: the follower then carries so little in silence that
+* its pole stays below the quiet unity gain, above 50 degrees instead of 42 at slow_cold
+xmb5 nrel nrel vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering gate, one unit through two diodes at lower density than the cascode bias, so it
 * sits 0.28 to 0.35 v below ibias over the corners
@@ -194,7 +195,7 @@ xct trim_out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xct2 trim_out vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * peak detector
-xhold vdd vss hold pref nrel ib0 vp peak follow abc_envelope_peak
+xhold vdd vss hold pref nrel vp peak follow abc_envelope_peak
 
 * output
 xmo0 out vp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

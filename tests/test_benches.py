@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import channel  # noqa: E402
 import loops  # noqa: E402
+import loops_deck  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -51,6 +52,20 @@ def test_margins_of_a_single_pole_loop(tmp_path):
         assert margin.crossed
         assert margin.f_unity == pytest.approx(3183 * (25 ** 2 - 1) ** 0.5, rel=0.05)
         assert 85 < margin.pm_deg < 95
+
+
+def test_margins_of_the_quiet_points(tmp_path):
+    found = loops.margins(probe_folder(tmp_path, ["peak_h1", "peak_s1"]))
+    assert [point for point, _ in found["peak"]] == ["h1", "s1"]
+
+
+def test_quiet_points_set_hold_and_the_code():
+    held = "\n".join(loops_deck.deck(("h1", 37, 0, 0, 1)))
+    quiet = "\n".join(loops_deck.deck(("s1", 37, 0, 0, 0)))
+    assert "xhold_buf vdd 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2" in held
+    assert "xhold_buf 0 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2" in quiet
+    assert ".param code=37 offset=0 inject=0" in held
+    assert "loops_peak_h1_v.txt" in held and "loops_filter1_h1_v.txt" not in held
 
 
 def test_margins_need_probe_files(tmp_path):

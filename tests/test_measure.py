@@ -179,6 +179,12 @@ def test_phase_margin_two_pole():
 def test_phase_margin_without_crossing_or_above_unity():
     margin = measure.phase_margin(*two_pole(0.5, 100.0, 50e3))
     assert not margin.crossed and margin.pm_deg == 180.0
+    assert margin.largest == pytest.approx(0.5, rel=0.01)
+
+    # an inverted loop far below unity cannot ring, one that reaches unity is a sign error
+    freq, small = two_pole(1e-4, 100.0, 50e3)
+    margin = measure.phase_margin(freq, -small)
+    assert not margin.crossed and margin.largest == pytest.approx(1e-4, rel=0.01)
 
     freq, loop = two_pole(1000.0, 100.0, 50e3)
     with pytest.raises(ValueError):

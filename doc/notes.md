@@ -821,3 +821,32 @@ the six bits reach only 23 % either way, about three spreads. The earlier draws 
 too, whose offset still met 3 %. The trim needs a seventh bit at the same unit, or the mean chain's
 devices four times the area, before the offset rows can hold in every sample; until then the missed
 rows stand in signoff/pending.
+
+## Peak detector loop with hold high
+
+The loops bench measured the peak detector only with hold low and with rectified currents injected
+into its summing node. Measured in silence at the code nearest 4.096 kHz (signoff sim loops on the
+working tree, 2026-12-22, extracted core), the loop had 12.9 degrees with hold high at tt (unity
+at 1.76 kHz), 20.7 at slow_cold, 7.0 at fast_hot and 17.1 at ss, 1.95 V, 0 C, and 46.2, 42.6, 57.8
+and 41.5 degrees with hold low. hold's sink of about 0.25 nA drew a standing current through the
+follower, so the follower's pole on the 4 pF capacitor (about 400 Hz at tt) lay above that of the
+summing node (about 200 Hz, with picoamperes in xme), and the loop gain of about 50 crossed unity
+above both. With hold low the follower carries only the release current, and the unity gain still
+lay near the summing node's pole.
+
+A 1 pF capacitor that hold switched onto the summing node gave 64 to 87 degrees with hold high, but
+at picoamperes the node then rose so slowly that vp ran down to VSS during the hold phase, and the
+detector overshot when hold fell: 0.106 nA at tt against 0.034 nA without it, in a transient of the
+channel with the calibration tone for 15 ms, the hold phase and 10 ms after it, run outside the
+project's benches. A fixed capacitor there lowered the margin with hold low (17 to 30 degrees for
+0.1 to 3 pF at tt).
+
+hold now closes a switch from the summing node to vp, which makes xme a diode on the capacitor. vp
+settles where xme carries the rectified current, the follower carries nothing, and no amplifier
+loop is left while hold is high (largest loop gain 1e-4 to 6e-3). The release current is halved,
+which lowers the follower's pole in silence: the peak loop then keeps 53.7 to 74.2 degrees over
+the corners and the crossing. The release constant became 37 to 49 ms (model fit) and t90 did not
+move. The diode approaches the quiet level more slowly than the sink did, so IENV after DONE rose
+to 0.050, 0.028 and 0.104 nA at tt, slow_cold and fast_hot (calibrate, signoff sim on the working
+tree, 2026-12-22), from 0.033, 0.016 and 0.080 nA in the sign-off run of ae56f2f. Opening the
+switch pushes the summing node down, so vp only decays after hold falls.
