@@ -104,6 +104,10 @@ def channel_instance():
     return [f"xchan {PINS.replace('vss', '0')} {SELECTED.top}"]
 
 
+class OperatingPointFailed(SystemExit):
+    """ngspice fell back to a transient operating point, which leaves the deck unsettled."""
+
+
 def execute(path, minutes):
     """Run one written deck in the run folder; return its log text, raising on any error."""
     log = path.with_suffix(".log")
@@ -114,7 +118,9 @@ def execute(path, minutes):
     problems = [line for line in text.split("\n") if re.search(r"(?i)^\s*error|simulation\(s\) aborted|timestep too small|"
                                                               r"no such vector|failed!|transient op started", line)]
     if done.returncode or problems:
-        raise SystemExit(f"{path.name}: ngspice failed ({done.returncode}): {problems[:3]}; see {log}")
+        fallback = not done.returncode and all("transient op started" in line.lower() for line in problems)
+        raise (OperatingPointFailed if fallback else SystemExit)(
+            f"{path.name}: ngspice failed ({done.returncode}): {problems[:3]}; see {log}")
     return text
 
 
@@ -136,18 +142,34 @@ def run(deck_name, lines, minutes=20, start=True):
     The drawn core's fingered exponential devices defeat ngspice's gmin and source stepping from a
     cold start, and the fallback transient ends in an unsettled state. So with start, the deck is
     first solved with the schematic core, whose operating point converges, and that solution is
-    the starting point of every operating point of the deck itself.
+    the starting point of every operating point of the deck itself. Where the deck still falls
+    back to a transient, its own point at STEP_GMIN, from the same start, starts it instead.
     """
     netlist = os.environ.get("SIGNOFF_NETLIST")
     included = f'.include "{netlist}"'
-    if start and netlist and ".control" in lines and included in lines:
-        control = lines.index(".control")
-        first = list(lines[:control])
-        first.insert(first.index(included), f'.include "{SCHEMATIC_CORE}"')
-        path = folder() / f"{Path(deck_name).stem}_start.sp"
-        path.write_text("\n".join([f"* {path.name}", *first, ".control", "op", "print all", ".endc", ".end"]) + "\n")
-        nodesets = start_points(execute(path, minutes))
-        lines = lines[:control] + nodesets + lines[control:]
+    if not (start and netlist and ".control" in lines and included in lines):
+        return write_and_execute(deck_name, lines, minutes)
+    control = lines.index(".control")
+    first = list(lines[:control])
+    first.insert(first.index(included), f'.include "{SCHEMATIC_CORE}"')
+    nodesets = start_points(write_and_execute(f"{Path(deck_name).stem}_start.sp", first + OPERATING_POINT, minutes))
+    try:
+        return write_and_execute(deck_name, lines[:control] + nodesets + lines[control:], minutes)
+    except OperatingPointFailed:
+        pass
+
+    # some mismatch draws leave the drawn core's newton iteration diverging from the schematic's
+    # point; the deck's own point with a larger gmin lies close enough to start it again
+    stepped = lines[:control] + [f".option gmin={STEP_GMIN:g}"] + nodesets
+    nodesets = start_points(write_and_execute(f"{Path(deck_name).stem}_gmin.sp", stepped + OPERATING_POINT, minutes))
+    return write_and_execute(deck_name, lines[:control] + nodesets + lines[control:], minutes)
+
+
+OPERATING_POINT = [".control", "op", "print all", ".endc"]
+STEP_GMIN = 1e-12
+
+
+def write_and_execute(deck_name, lines, minutes):
     path = folder() / deck_name
     path.write_text("\n".join([f"* {deck_name}", *lines, ".end"]) + "\n")
     return execute(path, minutes)

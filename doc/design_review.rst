@@ -68,12 +68,13 @@ covering run belongs to later work, the row says so and the item stands in ``sig
        by more than 2, at most twice.
      - ``make sound-case``, calibrate at tt with a tone at fc 20 dB below the calibration tone,
        recorded in Corner closure, section Steady tone during calibration; ``logic_tb`` sweeps a
-       steady sound from 0 to 1 kHz off the tone.
+       steady sound at a quarter of the band mean from 0 to 1 kHz above the tone.
    * - R8
      - IENV holds the envelope of the calibration tone after DONE, so every reset is a false wake.
      - serious
      - ``hold`` makes the peak detector forget the tone while ``cal_en`` is high and after it
-       (32 tone periods since A4, a fast release to the quiet level since B1).
+       (32 tone periods since A4, a reset to the quiet level since B1, through ``xme`` as a
+       diode since E1).
      - ``calibrate`` prints ``ienv_after_done_na``, the peak of IENV from DONE to DONE + 10 ms
        (A4 found that the first figure, read 0.1 ms after DONE, missed a later rise).
    * - R9
@@ -271,9 +272,9 @@ simulated.
        ``ienv_after_done_slow`` in 6 at slow_cold. calibrate runs without mismatch, so CI could
        not see it.
      - serious
-     - ``hold`` switches on a sink of about 0.25 nA on the detector's capacitor while its loop
-       stays closed, so the detector settles at its quiet level during the hold and is released
-       without a step.
+     - ``hold`` switched on a sink of about 0.25 nA on the detector's capacitor while its loop
+       stayed closed, so the detector settled at its quiet level during the hold and was released
+       without a step. E1 replaced the sink by a diode reset.
      - ``release``, 30 samples at slow_cold and at fast_hot (rows ``ienv_release_slow`` and
        ``ienv_release_hot``); ``calibrate`` (``ienv_after_done_*``).
    * - B2
@@ -457,3 +458,29 @@ the bank. Its calibrate takes more CPU than its budget, so the bank runs outside
      - ``.ci/run`` prints the time and CPU of the whole check (32.7 minutes and 13,661 s in the
        run of 67b26b8); ``make convergence``. The budget is not met and stands in
        ``signoff/pending`` (key ``ci_time``).
+
+
+Review of the peak detector in hold and of the calibration claims
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - hold's sink ran through the follower: 7 to 21 degrees with hold high, 42 in silence at
+       slow_cold.
+     - serious
+     - hold makes ``xme`` a diode on ``vp``; half the release current.
+     - ``loops`` points h1 and s1 (row stability).
+   * - E2
+     - The documents implied that fc holds over supply and temperature, and gave no level for the
+       cancelled sound.
+     - minor
+     - Both stated.
+     - Datasheet, Calibration; README.

@@ -26,6 +26,42 @@ def test_value_missing_or_garbled_fails():
         channel.value("t_done = failed\n", "t_done")
 
 
+def test_run_restarts_from_the_deck_at_a_larger_gmin(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    runs = []
+
+    def execute(path, minutes):
+        text = path.read_text()
+        runs.append((path.name, text))
+        if path.name == "deck.sp" and "v(a)=0.5" in text:
+            raise channel.OperatingPointFailed("deck.sp: transient op started")
+        return {"deck_start.sp": "a = 0.5\n", "deck_gmin.sp": "a = 0.25\n"}.get(path.name, "done\n")
+
+    monkeypatch.setattr(channel, "execute", execute)
+    lines = channel.includes() + ["r1 a 0 1", ".control", "op", ".endc"]
+    assert channel.run("deck.sp", lines) == "done\n"
+    assert [name for name, _ in runs] == ["deck_start.sp", "deck.sp", "deck_gmin.sp", "deck.sp"]
+    assert ".option gmin=1e-12" in runs[2][1] and ".nodeset v(a)=0.5" in runs[2][1]
+    assert ".nodeset v(a)=0.25" in runs[3][1] and "gmin" not in runs[3][1]
+
+
+def test_run_fails_when_the_larger_gmin_fails_too(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+    def execute(path, minutes):
+        if path.name == "deck_start.sp":
+            return "a = 0.5\n"
+        raise channel.OperatingPointFailed(f"{path.name}: transient op started")
+
+    monkeypatch.setattr(channel, "execute", execute)
+    with pytest.raises(SystemExit):
+        channel.run("deck.sp", channel.includes() + ["r1 a 0 1", ".control", "op", ".endc"])
+
+
 def test_fixed_controls_sets_each_code_bit():
     lines = "\n".join(channel.fixed_controls(37, half=1))
     for bit, level in enumerate((1, 0, 1, 0, 0, 1)):

@@ -47,8 +47,8 @@ SIGNOFF OPEN: every locked row of the specification is met, and what stays open 
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Calibrated fc error, typical corner | -5 to 5 % | 0.61 % | tt | met |
-| Calibrated fc error, every corner | -5 to 5 % | 1.02 % | slow_cold | met |
+| Calibrated fc error, typical corner, calibrated at that corner | -5 to 5 % | 0.61 % | tt | met |
+| Calibrated fc error, every corner, calibrated at that corner | -5 to 5 % | 1.02 % | slow_cold | met |
 | Q at the code nearest 4.096 kHz | 3.2 to 4.8 | 3.87 | fast_hot | met, extracted |
 | Dynamic range at 3 % THD | at least 45 dB | 46.12 dB | slow_cold | met, extracted, 1.12 dB of margin |
 | Q sigma over mean, mismatch | at most 8 % | 4.02 % | slow_cold | met |
@@ -84,7 +84,8 @@ its unit with m = k and mult = k, which carries its units' current at every corn
 range takes its noise from .noise, because ngspice has no periodic noise analysis and its devices
 are silent in transient; after calibration nothing in the channel is clocked. The logic bench
 tolerates a comparison offset of 0.24 of the band mean with the trim unit of 1/136 of the mean
-load, keeps all 44 cases of a steady sound swept from 0 to 1 kHz off the tone within 5 %, and ends
+load, keeps all 44 cases of a steady sound within 5 %, whose band current is a quarter of the band
+mean, swept from 0 to 1 kHz above the tone, and ends
 all 12 of its runs with a comparison that reads noise at code 0.
 
 The mean copy now draws nothing after DONE, because hold switches it off once calibration has

@@ -71,7 +71,8 @@ load, about 0.74 % of the mean) at first and by twice the last step while it kee
 same way, up to 8 units. The search then decides the six bits from the
 MSB. Each bit takes 16 tone periods, 8 for pass a and 8 for pass b, whose tone and decision sense
 are inverted, and the order of the two slots turns with every bit (a b, b a, a b) so that a steady
-sound near the tone cancels between them. A period votes only when its two reads disagree, and
+sound near the tone cancels between them. The logic bench holds this for a sound whose band current
+is a quarter of the band mean, 0 to 1 kHz above the tone. A period votes only when its two reads disagree, and
 the first two periods of a slot do not vote while the filter settles. If the codes of the two
 passes differ by more than 2, the search repeats, at most twice; after the last repeat the two
 passes are averaged even if they still differ, because a steady sound at the tone pushes them apart
@@ -93,6 +94,10 @@ error at plus or minus half a code. A code of 0 or 63 at DONE tells the MCU that
 outside the DAC's reach. After DONE the logic's clock is gated and the channel carries no clocked
 circuit.
 
+The code holds fc within the specification's 5 % at the supply and temperature at which
+calibration ran. It does not follow later changes of either, so RST_N must be pulsed to calibrate
+again after the supply or the temperature has moved.
+
 ![Calibration at tt](calibration.png)
 
 Calibration at tt in the sign-off run (calibrate bench, extracted core, logic in d_cosim). The supply ramps over 0.2 ms and RST_N is released at 0.5 ms. The upper plot shows the DAC setting, the reference trim and cal_en, and the lower one IENV and DONE.
@@ -110,7 +115,7 @@ fixed-seed samples.
 | Supply voltage | | 1.5 | 1.8 | 1.95 | V | |
 | Temperature | | 0 | 27 | 70 | C | |
 | IREF | sunk, source resistance at least 10 GOhm | | 50 | | nA | |
-| Calibrated fc error from 4.096 kHz | every corner | 0.61 | 0.61 | 1.02 | % | extracted core |
+| Calibrated fc error from 4.096 kHz | every corner, calibrated at that corner | 0.61 | 0.61 | 1.02 | % | extracted core |
 | Calibrated fc error, mismatch | 30 samples at slow_cold and 30 at fast_hot | -0.22 | | 1.90 | % | extracted core, `make calibrate-mismatch` on 67b26b8, before the mean copy's switch moved the draws, Corner closure, Calibration in mismatch |
 | Calibration time, RST_N release to DONE | no repeat | | 39.13 | 86.0 | ms | logic; max with two repeats |
 | fc per DAC unit, fc_unit | tt | | 70.6 | | Hz | model bench fit |

@@ -850,3 +850,18 @@ move. The diode approaches the quiet level more slowly than the sink did, so IEN
 to 0.050, 0.028 and 0.104 nA at tt, slow_cold and fast_hot (calibrate, signoff sim on the working
 tree, 2026-12-22), from 0.033, 0.016 and 0.080 nA in the sign-off run of ae56f2f. Opening the
 switch pushes the summing node down, so vp only decays after hold falls.
+
+## Operating point of one mismatch sample
+
+With the peak detector's new devices every later mismatch draw moved, and in sample 9 at fast_hot
+the offset bench's first deck fell back to a transient operating point (signoff sim offset, 30
+samples, 2026-12-22): from the schematic core's point, Newton's iteration on the drawn core
+diverged, and gmin and source stepping failed too. The same deck converged with gmin at 1e-12, and
+from that point again at the deck's own gmin of 1e-14. channel.run now takes that step whenever a
+deck falls back to a transient, and fails if the step falls back as well. Sample 9 then read an
+offset of 0.48 %.
+
+On the new draws the offset rows hold in every sample: at most 1.38 % at slow_cold and 1.47 % at
+fast_hot (same runs). Sample 6 at fast_hot ran its trim to 63 and still read 0.42 %. The trim's
+reach is still about three spreads of the raw offset, so a chip like the earlier sample 7 would
+still miss; the seventh bit is not built.
