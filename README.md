@@ -36,14 +36,14 @@ simulates its extracted netlist; the other blocks are schematics.
 
 ## Results
 
-Figures of the `signoff run` of commit ae56f2f in `.ci/run` on a clean clone with an empty HOME
+Figures of the `signoff run` of commit f211155 in `.ci/run` on a clean clone with an empty HOME
 (2026-12-22, exit 0), over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and
 fast_hot (ff, 1.95 V, 70 C, high MIM). Every transistor figure comes from the extracted layout of
 the filter core with the other blocks as schematics. The worst corner is named, and mismatch rows
 use 30 fixed-seed samples. The model row compares the real-number model with the transistors at
 the same corner, and the logic rows come from Icarus and the OpenROAD flow. The verdict was
 SIGNOFF OPEN: every locked row of the specification is met, and what stays open is listed in
-`signoff/pending`, among it the comparison's offset in one mismatch sample.
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -54,9 +54,9 @@ SIGNOFF OPEN: every locked row of the specification is met, and what stays open 
 | Q sigma over mean, mismatch | at most 8 % | 4.02 % | slow_cold | met |
 | fc at code 2, mismatch | at most 4096 Hz | 3201 Hz | slow_cold | met |
 | fc at code 61, mismatch | at least 4096 Hz | 5671 Hz | slow_cold | met |
-| Envelope t90 after a 20 dB tone step | at most 3 ms | 1.85 ms | fast_hot | met |
+| Envelope t90 after a 20 dB tone step | at most 3 ms | 1.67 ms | fast_hot | met |
 | Supply power after calibration, with the logic's 4 nW | at most 1.5 uW | 1.01 uW | tt | met |
-| Smallest loop phase margin | at least 45 deg | 61.0 deg | slow_cold | met |
+| Smallest loop phase margin, hold high and low | at least 45 deg | 56.1 deg | slow_cold | met |
 | Model gain error at five tones | at most 1 dB | 0.157 dB | slow_cold | met, model against extracted |
 | Logic bench failures, unknown bits after reset | 0, 0 | 0, 0 | Icarus | met |
 | Logic flow: routing violations | 0 | 0 | OpenROAD | met |
@@ -66,13 +66,13 @@ SIGNOFF OPEN: every locked row of the specification is met, and what stays open 
 | Reference's ripple in quadrature, on the comparator's mean load (project row) | at most 0.5 % | 0.45 % | fast_hot | met |
 | Binary group against its separate units (project row) | at most 0.2 % | 0.0000 % | every corner | met |
 | Comparison offset, typical (project row) | at most 3 % | 0.53 % | tt | met |
-| Comparison offset, mismatch (project rows) | at most 3 % | 3.79 %, 3.31 % | slow_cold, fast_hot | missed in sample 7 (listed), the other 29 at most 1.86 and 1.47 % |
-| IENV in silence, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.021, 0.108 nA | slow_cold, fast_hot | met |
-| Peak IENV over 10 ms after hold falls, mismatch (project rows) | at most 0.0783, 0.1743 nA | 0.027, 0.115 nA | slow_cold, fast_hot | met |
-| Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1389, 0.0783, 0.1743 nA | 0.033, 0.016, 0.080 nA | tt, slow_cold, fast_hot | met |
+| Comparison offset, mismatch (project rows) | at most 3 % | 1.38 %, 1.47 % | slow_cold, fast_hot | met |
+| IENV in silence, mismatch (project rows) | at most 0.0783, 0.1732 nA | 0.025, 0.108 nA | slow_cold, fast_hot | met |
+| Peak IENV over 10 ms after hold falls, mismatch (project rows) | at most 0.0783, 0.1732 nA | 0.025, 0.108 nA | slow_cold, fast_hot | met |
+| Peak IENV from DONE to DONE + 10 ms (project rows) | at most 0.1371, 0.0783, 0.1732 nA | 0.050, 0.028, 0.104 nA | tt, slow_cold, fast_hot | met |
 | Output expander gm UT / ID (project row) | at least 0.70 | 0.598 | slow_cold | missed (listed) |
 | Logic power after DONE (project row) | at most 4 nW | 2.99 nW | tt Liberty | met |
-| Smallest loop phase margin at ss, 1.95 V, 0 C (`signoff/crossing.toml`) | at least 45 deg | 56.6 deg | crossing | met |
+| Smallest loop phase margin at ss, 1.95 V, 0 C, hold high and low (`signoff/crossing.toml`) | at least 45 deg | 53.7 deg | crossing | met |
 | Dynamic range, stretch | at least 55 dB | 46.12 dB | slow_cold | missed (stretch) |
 | Supply power, stretch | at most 0.8 uW | 1.01 uW | tt | missed (stretch) |
 
@@ -88,12 +88,13 @@ load, keeps all 44 cases of a steady sound within 5 %, whose band current is a q
 mean, swept from 0 to 1 kHz above the tone, and ends
 all 12 of its runs with a comparison that reads noise at code 0.
 
-The mean copy now draws nothing after DONE, because hold switches it off once calibration has
-ended. That switch is one more device in the envelope, so every mismatch draw after it moved, and
-on the new draws sample 7 runs the reference trim to its rail at slow_cold and fast_hot and misses
-3 % (3.79 % and 3.31 %). Its raw offset lies beyond the six trim bits' reach of about 23 % of the
-mean, about three spreads of the raw offset; a seventh bit or a mean copy of larger devices is
-needed (design notes). The two rows stand in `signoff/pending`.
+The loops bench measures every envelope loop in silence at the code nearest 4.096 kHz, with hold
+high as through calibration and with hold low as after DONE, besides the signal points. While hold
+is high the peak detector's output device is a diode on its capacitor, so no amplifier loop is
+left there (largest loop gain 0.006); with hold low the peak loop keeps 56.1 degrees at slow_cold
+and 53.7 at the crossing. The offset rows hold in every sample of the present mismatch draws, but
+the six trim bits reach only about three spreads of the raw offset, and a chip of earlier draws
+ran its trim to 63 and missed 3 % (design notes).
 
 The drawn core passes its own `signoff run signoff/abc_filter_core.toml` with SIGNOFF PASS: no DRC
 error in KLayout or Magic, LVS matched by netgen, and Q of the core alone between 3.56 and 4.20 over
@@ -107,16 +108,14 @@ calibrate-mismatch` calibrated all 60 samples within
 time-out) found every calibrate and offset figure at the CI numerics within its tolerance of the
 reference, the calibrations to the printed digit.
 
-The `.ci/run` of ae56f2f took 44.9 minutes on 8 cores and 18,624 s of CPU (18,069 s user and
-555 s system, printed by `.ci/run`), alone on the machine, against an aim of 30 minutes and
-12,000 s; it now also runs the bank's logic bench. In that run calibrate took 551 to 600 s of
-transient CPU a corner, within its budget of 600 s, and each offset sample 117 to 191 s, plus 17 to
-37 s for its short transient with the probe off, against 60 s. The clocked benches run at reltol
-1e-4 and trtol 1: at looser settings the step control sometimes took the StrongARM's whole
-integration in one step and a strobe read the wrong way (design notes). The same figures came from
-a clean-clone run of b9c2690, which stopped at a planted logic fault that no longer applied to the
-logic. The machine's speed varies by about a third between runs (32.7 minutes and 13,661 s for
-67b26b8). The overrun stands in `signoff/pending`.
+The `.ci/run` of f211155 took 35.2 minutes on 8 cores and 14,135 s of CPU (13,581 s user and
+553 s system, printed by `.ci/run`), alone on the machine, against an aim of 30 minutes and
+12,000 s. In that run calibrate took 484 to 535 s of transient CPU a corner, within its budget of
+600 s, and each offset sample 83 to 111 s, plus 15 to 20 s for its short transient with the probe
+off, against 60 s. The clocked benches run at reltol 1e-4 and trtol 1: at looser settings the step
+control sometimes took the StrongARM's whole integration in one step and a strobe read the wrong
+way (design notes). The machine's speed varies by about a third between runs (44.9 minutes and
+18,624 s for ae56f2f). The overrun stands in `signoff/pending`.
 
 ## The bank
 
@@ -148,7 +147,8 @@ is not part of CI. `signoff/bank.toml` holds the logic bench of the bank, which 
 `closure/bank.toml` adds the bank's calibrate, its per-block power and every bench of channel B,
 which `make bank-calibrate` and `make bank-benches` run outside CI. Figures of those runs on
 06be1e0 (2026-12-22), schematic blocks around the extracted filter core, with channel B's benches
-on channel B alone:
+on channel B alone. They predate the peak detector's diode reset and slower release, and were not
+run again since:
 
 | Figure | Channel A | Channel B |
 |---|---|---|

@@ -104,7 +104,7 @@ Calibration at tt in the sign-off run (calibrate bench, extracted core, logic in
 
 ## Electrical characteristics
 
-Figures of the sign-off run of commit ae56f2f (`signoff run signoff/channel.toml` in `.ci/run` on
+Figures of the sign-off run of commit f211155 (`signoff run signoff/channel.toml` in `.ci/run` on
 a clean clone, 2026-12-22) over tt (1.8 V, 27 C), slow_cold (ss, 1.5 V, 0 C, low MIM) and fast_hot
 (ff, 1.95 V, 70 C, high MIM), unless a row names another source. Transistor figures come from the
 extracted layout of the filter core with the other blocks as schematics. Mismatch figures cover 30
@@ -126,16 +126,16 @@ fixed-seed samples.
 | fc at code 61 | slow_cold and fast_hot, mismatch | 4614 | | | Hz | extracted core |
 | Input amplitude at 3 % THD | tone at fc | 57.4 | 60.0 | 64.4 | nA | extracted core |
 | Dynamic range | 3 % THD over noise from 100 Hz to 20 kHz | 46.12 | 47.20 | | dB | extracted core, noise from .noise |
-| Envelope t90 | tone at fc steps from 30 to 10 dB below 3 % THD | 1.12 | 1.38 | 1.85 | ms | extracted core |
-| Envelope release time constant | tt | | 33.6 | | ms | model bench fit |
-| IENV, weak tone | 30 dB below 3 % THD | 0.155 | 0.277 | 0.347 | nA | extracted core |
+| Envelope t90 | tone at fc steps from 30 to 10 dB below 3 % THD | 1.11 | 1.39 | 1.67 | ms | extracted core |
+| Envelope release time constant | every corner | 36.8 | 49.0 | 49.0 | ms | model bench fit |
+| IENV, weak tone | 30 dB below 3 % THD | 0.199 | 0.274 | 0.346 | nA | extracted core |
 | IENV in silence | mismatch, slow_cold and fast_hot | | | 0.108 | nA | extracted core |
-| IENV peak from DONE to DONE + 10 ms | every corner | | 0.033 | 0.080 | nA | extracted core |
+| IENV peak from DONE to DONE + 10 ms | every corner | | 0.050 | 0.104 | nA | extracted core |
 | Supply power after DONE | quiet input, with the logic | 0.75 | 1.01 | 1.22 | uW | extracted core and flow |
 | Logic power after DONE | clock gated, tt Liberty | | 2.99 | | nW | flow |
-| Smallest loop phase margin | every loop and corner | 61.0 | 63.3 | | deg | extracted core |
+| Smallest loop phase margin | every loop and corner, hold high and low | 56.1 | 59.0 | | deg | extracted core |
 | Model gain error | fc/2 to 2 fc, five tones | | 0.121 | 0.157 | dB | model against extracted core |
-| Comparison offset after trim | tone running | | 0.53 | 3.79 | % of band mean | extracted core; max over mismatch, sample 7, whose trim stood at 63; the other 29 at most 1.86 |
+| Comparison offset after trim | tone running | | 0.53 | 1.47 | % of band mean | extracted core; max over mismatch |
 | Comparator resolution, 1 % of the band mean | either sign | 9.9 | 11.8 | 21.6 | ns | comparator alone, schematic |
 | Reference's ripple in quadrature, on the comparator's mean load | tone running | 0.30 | 0.37 | 0.45 | % of band mean | extracted core |
 | Binary group's current against its separate units | same bias, every group | | | 0.0000 | % | schematic |
@@ -147,7 +147,7 @@ last millisecond of the calibrate run times VDD, plus the flow's bound of 4 nW f
 ## Typical curves
 
 The curves were drawn by `doc/datasheet_plots.py` from the run folders of the sign-off run of
-ae56f2f.
+f211155.
 
 ![Band response at the calibrated code](response.png)
 
@@ -177,11 +177,12 @@ this pole adds at fc is absorbed by the calibration, because the tone enters at 
 
 **Reading IENV.** IENV is sourced and must see a load between 0 V and VDD - 0.4 V. The benches
 load it with 2 pF in parallel with 10 MOhm, which gives a voltage of 10 mV per nA. It rises
-within about 2 ms after a tone at fc steps up by 20 dB and falls with a release time of about
-34 ms. In silence it stays below about 0.1 nA in every mismatch sample. It should be read only
-while DONE is high. During calibration it carries the envelope of the calibration tone, up to
-about 25 nA, and while hold is high a fast release brings the detector back to its quiet level,
-so IENV stays near that level from DONE on (at most 0.080 nA over the next 10 ms).
+within about 2 ms after a tone at fc steps up by 20 dB and falls with a release time of 37 to
+49 ms. In silence it stays below about 0.11 nA in every mismatch sample. It should be read only
+while DONE is high. While hold is high, through calibration and for 32 tone periods after it, the
+peak detector's output device is a diode on its capacitor, so IENV follows the rectified
+calibration tone (up to about 35 nA at tt) and then falls to the quiet level. From DONE on it
+stays near that level (at most 0.104 nA over the next 10 ms).
 
 **Start-up.** Every current is mirrored from IREF, so no block has a zero-current state to escape.
 RST_N should be held low until VDD and IREF have settled. It is asserted asynchronously and
