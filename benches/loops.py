@@ -31,7 +31,7 @@ def main():
     folder = channel.folder()
     nearest, _ = channel.nearest_code("nearest")
     print(f"code = {nearest}")
-    quiet = [(name, nearest, *rest) for name, _, *rest in loops_deck.QUIET_POINTS]
+    quiet = [(name, nearest, *rest) for name, *rest in loops_deck.QUIET_POINTS]
     for point in loops_deck.POINTS + quiet:
         channel.run(f"loops_{point[0]}.sp", channel.includes() + loops_deck.deck(point))
     smallest = math.inf

@@ -11,10 +11,9 @@ POINTS = [("p1", 2, 0, 0, 0), ("p2", 2, 30e-9, 0, 0), ("p3", 2, -30e-9, 0, 0),
           ("p4", 61, 0, 0, 0), ("p5", 61, 30e-9, 0, 0), ("p6", 61, -30e-9, 0, 0),
           ("q1", 23, 0, 1e-9, 0), ("q2", 23, 0, 6e-9, 0), ("q3", 23, 0, 18e-9, 0)]
 
-# quiet input at the code nearest the target, with hold high as through calibration and its hold
-# phase, and in silence after DONE; NEAREST stands for that code, which loops finds per corner
-NEAREST = None
-QUIET_POINTS = [("h1", NEAREST, 0, 0, 1), ("s1", NEAREST, 0, 0, 0)]
+# quiet input with hold high, as through calibration and its hold phase, and in silence after DONE;
+# loops gives them the code nearest the target at each corner
+QUIET_POINTS = [("h1", 0, 0, 1), ("s1", 0, 0, 0)]
 
 # the rectifier and filter loops are measured over the signal range at the p points, the peak
 # detector with rectified currents at the q points, and every envelope loop in the quiet states

@@ -39,7 +39,7 @@ xmrel2 rel nrel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.12 as=0.12 pd=1
 
 * hold resets the detector to its quiet level: the switch makes xme a diode on vp, so vp settles
 * where xme carries the rectified current and the follower carries nothing. a sink through the
-* follower instead lifted the follower's pole past that of fb_out and left 10 to 20 degrees.
+* follower instead lifted the follower's pole past that of fb_out and left 7 to 21 degrees.
 * opening the switch pushes fb_out down, so the follower stays off and vp does not step
 xmh fb_out hold vp vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
