@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -26,10 +27,38 @@ def test_value_missing_or_garbled_fails():
         channel.value("t_done = failed\n", "t_done")
 
 
-def test_run_restarts_from_the_deck_at_a_larger_gmin(tmp_path, monkeypatch):
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return tmp_path
+
+
+def logged_execute(run_folder, monkeypatch, log_text, returncode=0):
+    """channel.execute on a deck whose ngspice run writes log_text."""
+    def fake_run(argv, cwd, stdout, stderr, timeout):
+        stdout.write(log_text)
+        return subprocess.CompletedProcess(argv, returncode)
+
+    monkeypatch.setattr(channel.subprocess, "run", fake_run)
+    deck = run_folder / "deck.sp"
+    deck.write_text("* deck\n")
+    return channel.execute(deck, 1)
+
+
+def test_execute_tells_a_transient_operating_point_from_other_failures(run_folder, monkeypatch):
+    assert logged_execute(run_folder, monkeypatch, "a = 1\n") == "a = 1\n"
+    with pytest.raises(channel.OperatingPointFailed):
+        logged_execute(run_folder, monkeypatch, "Note: Transient op started\na = 1\n")
+    for text, code in (("Note: Transient op started\nError: no such vector v(b)\n", 0),
+                       ("Note: Transient op started\n", 1), ("Error: no such vector v(b)\n", 0)):
+        with pytest.raises(SystemExit) as failure:
+            logged_execute(run_folder, monkeypatch, text, code)
+        assert not isinstance(failure.value, channel.OperatingPointFailed)
+
+
+def test_run_restarts_from_the_deck_at_a_larger_gmin(run_folder, monkeypatch):
     runs = []
 
     def execute(path, minutes):
@@ -47,10 +76,7 @@ def test_run_restarts_from_the_deck_at_a_larger_gmin(tmp_path, monkeypatch):
     assert ".nodeset v(a)=0.25" in runs[3][1] and "gmin" not in runs[3][1]
 
 
-def test_run_fails_when_the_larger_gmin_fails_too(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+def test_run_fails_when_the_larger_gmin_fails_too(run_folder, monkeypatch):
 
     def execute(path, minutes):
         if path.name == "deck_start.sp":
